@@ -1,0 +1,3 @@
+// Well and substrate tie; no logic.
+module hv_tap ();
+endmodule

@@ -1,0 +1,29 @@
+"""Builds the GDS of every drawn cell into build/gds."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+DRAWN = ["hv_tap", "hvd_pch"]
+
+
+def generate(name):
+    return importlib.import_module(f"heavyoxide.cells.{name}").build()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=DRAWN)
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.cells:
+        generate(name).write(out / f"{name}.gds")
+        print(f"wrote {out / name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
