@@ -55,6 +55,10 @@ class Template:
         return [(field.name, getattr(self, field.name)) for field in fields(self)]
 
 
+def short(have, need):
+    return have < need - 1e-9
+
+
 def derive(table):
     """The template from a rule table (anything indexable by rule name, with pitch())."""
     site = table.pitch("Metal2")
@@ -71,9 +75,10 @@ def derive(table):
     pmos_top = round(height - margin, 3)
     nwell_top = round(height + max(0.0, table["NW.c1"] - margin, table["NW.e1"] - margin), 3)
     psd_bottom = round(pmos_bottom - table["pSD.i1"], 3)
-    if psd_bottom - nmos_top < table["pSD.j1"]:
+    if short(psd_bottom - nmos_top, table["pSD.j1"]):
         raise RuleError("pSD would lie closer than pSD.j1 to the nmos gates")
-    if pmos_top <= pmos_bottom or nmos_top >= nwell_bottom:
+    tie_width = round(contact + 2 * table["Cnt.c"], 3)
+    if short(pmos_top - pmos_bottom, tie_width):
         raise RuleError("the bands do not fit in the row")
 
     # GATE GAP
@@ -82,16 +87,15 @@ def derive(table):
     gap_high = round(pmos_bottom - table["Cnt.e"] - contact / 2, 3)
     gap_mid = round((gap_low + gap_high) / 2, 3)
     pad = contact + 2 * table["M1.c1"]
-    if gap_mid - gap_low < pad / 2 + table["M1.b"] + table["M1.a"] / 2:
+    if short(gap_mid - gap_low, pad / 2 + table["M1.b"] + table["M1.a"] / 2):
         raise RuleError("the gap between the bands holds no third M1 track")
 
     # COLUMNS
     # Gates and contacts alternate on the Metal2 pitch, so every column lies on the routing grid.
     gate_length = snap_up(max(table["Gat.a3"], table["Gat.a4"]))
-    if site < gate_length / 2 + table["Cnt.f"] + contact / 2:
+    if short(site, gate_length / 2 + table["Cnt.f"] + contact / 2):
         raise RuleError("a contact does not fit between two gate columns")
     keeper_length = round(2 * (site - contact / 2 - table["Cnt.f"]), 3)
-    tie_width = round(contact + 2 * table["Cnt.c"], 3)
     tap_sites = -(-round((tie_width + 2 * table["NW.e1"]) * 1000) // round(site * 1000))
 
     return Template(

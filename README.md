@@ -1,0 +1,29 @@
+# heavyoxide-adder
+
+A self-timed dual-rail dynamic adder for the 3.3 V domain of IHP SG13G2, drawn only with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos. It is a library of row cells on the site hvSite, 8-bit tiles and a 32-bit macro built from them by abutment, with CDL, Verilog, LEF and Liberty views. It serves designs that need arithmetic at 3.3 V without level shifting into the 1.2 V core.
+
+The cells are generated with klayout.db from one rule table, which reads every rule value from the kit's own DRC rule file. The slice template is described in doc/template.md and the results of the latest sign-off in doc/results.md.
+
+## Use
+
+On a fresh machine with the kit under `$PDK_ROOT`:
+
+    make            # builds every cell from source into build/ and ends with signoff run signoff/hvlib.toml
+    make test       # the project's own tests
+
+`make` needs Python with the packages of requirements.txt.
+
+## Sign-off
+
+The library is signed off by the command `signoff`, which this project needs but does not provide. Its configuration is signoff/hvlib.toml, whose locked specification part is signoff/hvlib.limits.toml. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. What is not met or not built yet is listed with its reason in signoff/pending, which CI prints at the end of every run.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| heavyoxide/ | rule table, slice template, drawing library, LEF writer and one generator per cell |
+| cells/ | hand-written CDL and Verilog model of each cell |
+| lef/ | LEF of each cell and of hvSite, written by heavyoxide/lef.py |
+| signoff/ | signoff configuration, locked limits and the list of open items |
+| tests/ | unit tests, test inputs written here (cases/), files taken from elsewhere (fixtures/) and planted faults (faults/) |
+| doc/ | template, results and design review |
