@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again where later work changed it. Each row gives a case that failed on the plan, how serious it was, what was done about it and the test or run that covers it. "Pending" means that the covering test or run is not built yet, and the item stands in signoff/pending until it is.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With an environment that answers at once and A = B = 0xFFFFFFFF, the footed AND4 drops DONE and ACK about 0.9 ns after REQ falls, before any tile node has precharged. The next cycle starts on stale C1 rails and C_valid lines and acknowledges a wrong sum.
+     - serious
+     - BUSY, a static OR tree over the 32 C_valid lines. ACK comes from an hvd_celem_a (A = BUSY, plus input DONE) and EVAL from another (A = REQ, plus input BUSY inverted). The AND tree takes the tile EVAL lines, and the operands are held until ACK falls.
+     - Pending: spec rows adder32_errors, with cycles that withdraw REQ early, and precharge_margin at every corner.
+   * - 2
+     - A tile of eight slices and one completion row has VSS on one edge and VDD on the other. Stacked unmirrored, its neighbour's nmos sits 0.19 um from its NWell (NW.d1 is 0.62 um), and the completion row had no tap.
+     - serious
+     - Ten rows per tile and an even row count in every block, so both edges carry VSS. An hv_tap at both ends of every row. The Metal2 carry column stays clear over the completion rows.
+     - The ten-row rule is in Slice template, section Taps and supplies. Pending: signoff drc and lvs of tile8_dyn and adder32_dyn.
+   * - 3
+     - 5 by 5 setup and hold tables for nine held inputs need about 28,000 runs, 34 minutes on two cores, and a 200 ns time-out adds about 20 minutes to the C0 fault. CI would overrun 60 minutes.
+     - serious
+     - 3 by 3 constraint tables, one ngspice process per table, a 20 ns tile time-out and 80 ns for the macro. The plan is set again from the measured time of each CI step.
+     - The CI step times in Results, from the first landing on. Pending: the characteriser and the benches, which hold most of the budget.
+   * - 4
+     - Realistic sizes switch about 71 fF per bit, so an addition takes 20 to 33 pJ against the 13 pJ first planned. A hand check against 13 pJ would have failed a correct bench.
+     - serious
+     - A budget of about 30 pJ per addition at tt, from the device sizes. The energy bench is checked against the switched capacitance summed from the extracted netlist.
+     - Pending: the energy cross-check test of the bench.
+   * - 5
+     - After the C0 strap is cut, C0I of bit 4 drives only gates. ngspice leaves it at 0.3 to 0.8 V, near the hv threshold, and a weak keeper at ff and 125 C can then give a slow or false C0 instead of a time-out.
+     - minor
+     - rshunt=1e12 in every simulation, so a floating net rests at 0 V. The same fault has a second entry on tile8_errors.
+     - rshunt is set in the spice options of the signoff configuration. Pending: the two fault entries, with the tiler.
+   * - 6
+     - The block LEF was to carry pins on Metal2 and Metal3 and OBS elsewhere, so VDD and VSS, which exist only as Metal1 rails, had no pin.
+     - minor
+     - Vertical Metal4 straps over the tap columns with via stacks onto the rails, carrying the VDD and VSS pins.
+     - Strap width and places are in Slice template, section Taps and supplies. Pending: signoff lef of the blocks.
+   * - 7
+     - Wires may not end on a row cell's side, so the tiler draws every link. A row needs eleven horizontal nets and only five Metal3 tracks were planned.
+     - minor
+     - Eleven of the fourteen Metal3 tracks are allotted.
+     - The track table in Slice template, section Tracks of a slice. Pending: signoff drc and lvs of tile8_dyn.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. The blocks they concern are not built yet, so none could be simulated. Each held on the plan as written, and its rule is now part of the block description in Tiles and macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The port table promised S and CO while ACK is high. With A = 1 and B = 2, REQ falls after ACK rises, EVAL falls and S precharges to 0 about 1 ns before ACK falls. A receiver that samples while ACK is high, or on ACK falling, stores 0 instead of 3.
+     - serious
+     - S and CO are valid from ACK rising until REQ falls, and the receiver must capture them before it lowers REQ. The adder32 bench checks S from ACK rising up to REQ falling.
+     - Pending: the adder32 bench and the datasheet.
+   * - 9
+     - DONE of the static blocks is an AND of the VO lines and falls with the first of them. After A = 0xFFFFFFFF and B = 0, the upper VO lines are still high when START rises for A = 0xFFFF8000 and B = 0x00008000, so DONE rises after about 1 ns while the carry from bit 15 needs about 4 ns, and S[31:16] is wrong.
+     - serious
+     - An OR tree over every VO line and an hvd_celem_a, as in the dynamic macro, so that DONE falls only when every VO is low. Both static blocks are benched with immediate handshakes and this operand pair.
+     - Pending: tile8_static, adder32_static, a spec row for adder32_static and the bench.
+   * - 10
+     - S leaves the macro straight from the output inverter of hvd_sum and completion does not observe it. The slack from the last carry to ACK is about 1.2 ns, which about 300 fF on S uses up at 4 to 5 ps/fF. A bench with light loads passes sum_margin while a long result bus fails it.
+     - serious
+     - A maximum load for S and CO is stated in the datasheet, and sum_margin is measured at every corner with S and CO at that load and ACK unloaded.
+     - Pending: the adder32 bench at the stated load, and the datasheet.
+
+Review of the drawn template
+----------------------------
+
+The first cells changed the template. Its changes are listed in Slice template, section Changes from the plan, and were reviewed in the same way.
