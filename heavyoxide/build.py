@@ -1,5 +1,3 @@
-"""Builds the GDS of every drawn cell into build/gds."""
-
 import argparse
 import importlib
 import sys
@@ -13,7 +11,7 @@ def generate(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Builds the GDS of the drawn cells.")
     parser.add_argument("cells", nargs="*", default=DRAWN)
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Drawing of row cells on the slice template with klayout.db."""
-
 from dataclasses import dataclass
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Writes the LEF abstract of each cell from its GDS, and the site LEF."""
-
 import argparse
 import re
 import sys
@@ -118,7 +116,7 @@ def cell_lef(gds, name, cdl, verilog, source=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Writes the LEF of the drawn cells and of hvSite from their GDS.")
     parser.add_argument("cells", nargs="*", default=DRAWN)
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/lef")

@@ -1,5 +1,3 @@
-"""Rule table of the kit: rule values by name, GDS layers by name and routing pitches."""
-
 import json
 import math
 import os

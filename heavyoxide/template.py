@@ -1,5 +1,3 @@
-"""The slice template in numbers, every one of them computed from the rule table."""
-
 from dataclasses import dataclass, fields
 from functools import lru_cache
 

@@ -69,25 +69,16 @@ def test_gds_without_the_cell_fails(tmp_path, built, root):
         cell_lef(built / "gds" / "hv_tap.gds", "hvd_pch", root / "cells/hvd_pch.cdl", root / "cells/hvd_pch.v")
 
 
-def test_schematic_without_the_subckt_fails(tmp_path, built, root):
-    garbled = tmp_path / "hvd_pch.cdl"
-    garbled.write_text(".SUBCKT hvd_pc A EVAL Y VDD VSS\n.ENDS\n")
-    with pytest.raises(LefError, match="no .SUBCKT hvd_pch"):
-        cell_lef(built / "gds" / "hvd_pch.gds", "hvd_pch", garbled, root / "cells/hvd_pch.v")
-
-
-def test_label_that_is_no_port_fails(tmp_path, built, root):
-    narrow = tmp_path / "hvd_pch.cdl"
-    narrow.write_text(".SUBCKT hvd_pch A Y VDD VSS\n.ENDS\n")
-    with pytest.raises(LefError, match="EVAL on Metal1 is no port"):
-        cell_lef(built / "gds" / "hvd_pch.gds", "hvd_pch", narrow, root / "cells/hvd_pch.v")
-
-
-def test_port_without_label_fails(tmp_path, built, root):
-    wide = tmp_path / "hvd_pch.cdl"
-    wide.write_text(".SUBCKT hvd_pch A B EVAL Y VDD VSS\n.ENDS\n")
-    with pytest.raises(LefError, match="no label for B"):
-        cell_lef(built / "gds" / "hvd_pch.gds", "hvd_pch", wide, root / "cells/hvd_pch.v")
+@pytest.mark.parametrize("subckt, message", [
+    (".SUBCKT hvd_pc A EVAL Y VDD VSS", "no .SUBCKT hvd_pch"),
+    (".SUBCKT hvd_pch A Y VDD VSS", "EVAL on Metal1 is no port"),
+    (".SUBCKT hvd_pch A B EVAL Y VDD VSS", "no label for B"),
+])
+def test_schematic_that_disagrees_fails(tmp_path, built, root, subckt, message):
+    schematic = tmp_path / "hvd_pch.cdl"
+    schematic.write_text(f"{subckt}\n.ENDS\n")
+    with pytest.raises(LefError, match=message):
+        cell_lef(built / "gds" / "hvd_pch.gds", "hvd_pch", schematic, root / "cells/hvd_pch.v")
 
 
 def test_port_without_direction_fails(tmp_path, built, root):
@@ -97,22 +88,19 @@ def test_port_without_direction_fails(tmp_path, built, root):
         cell_lef(built / "gds" / "hvd_pch.gds", "hvd_pch", root / "cells/hvd_pch.cdl", model)
 
 
-def test_label_off_metal_fails(tmp_path, built, root):
+def altered(built, folder, change):
     layout = db.Layout()
     layout.read(str(built / "gds" / "hvd_pch.gds"))
-    cell = layout.cell("hvd_pch")
-    cell.shapes(layout.layer(8, 25)).insert(db.Text("A", 100, 3000))
-    moved = tmp_path / "hvd_pch.gds"
-    layout.write(str(moved))
-    with pytest.raises(LefError, match="label A lies on no Metal1"):
-        cell_lef(moved, "hvd_pch", root / "cells/hvd_pch.cdl", root / "cells/hvd_pch.v")
+    change(layout, layout.cell("hvd_pch"))
+    path = folder / "hvd_pch.gds"
+    layout.write(str(path))
+    return path
 
 
-def test_missing_boundary_fails(tmp_path, built, root):
-    layout = db.Layout()
-    layout.read(str(built / "gds" / "hvd_pch.gds"))
-    layout.clear_layer(layout.layer(189, 4))
-    bare = tmp_path / "hvd_pch.gds"
-    layout.write(str(bare))
-    with pytest.raises(LefError, match="no prBoundary"):
-        cell_lef(bare, "hvd_pch", root / "cells/hvd_pch.cdl", root / "cells/hvd_pch.v")
+@pytest.mark.parametrize("change, message", [
+    (lambda layout, cell: cell.shapes(layout.layer(8, 25)).insert(db.Text("A", 100, 3000)), "label A lies on no Metal1"),
+    (lambda layout, cell: layout.clear_layer(layout.layer(189, 4)), "no prBoundary"),
+])
+def test_damaged_layout_fails(tmp_path, built, root, change, message):
+    with pytest.raises(LefError, match=message):
+        cell_lef(altered(built, tmp_path, change), "hvd_pch", root / "cells/hvd_pch.cdl", root / "cells/hvd_pch.v")
