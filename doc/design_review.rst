@@ -84,4 +84,41 @@ These cases were found by reading the plan and the specification. The blocks the
 Review of the drawn template
 ----------------------------
 
-The first cells changed the template. Its changes are listed in Slice template, section Changes from the plan, and were reviewed in the same way.
+The first cells changed the template. Its changes are listed in Slice template, section Changes from the plan, and were reviewed in the same way, by reading and by kit DRC runs on rows, mirrored row pairs, gaps and block edges built from hv_tap and hvd_pch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The template allowed about 40 um of cells between the two taps of a row. The ties lie 0.81 um inside the taps, so at 39.36 um an active in the middle of the row is 20.49 um from both ties. The deck reported LU.a there but not LU.b, because its LU.b rule only flags an N+ active that does not reach the grown tie region at all.
+     - serious
+     - The longest row between two taps is 79 sites (37.92 um), computed from LU.a and LU.b. The tiler must check it itself.
+     - A template test that one site more puts the middle of the row out of reach. Pending: the tiler's own check.
+   * - 12
+     - A contact stack centred in its diffusion leaves the end of its strap a width-dependent distance from the gate gap. A wire on the low or high gap track across a 1.32 um nmos or a 1.00 um pmos contact column was 0.16 and 0.17 um from the strap, under M1.b.
+     - minor
+     - Contact stacks start 0.09 um from the diffusion edge at the gap, so every strap clears a wire on a gap track by M1.b. A contacted diffusion is at least 0.32 um wide.
+     - A layout test over every width from 0.32 um to the band height in both rows, and one just too narrow.
+   * - 13
+     - Nothing kept other cells away from a block. A 1.2 V kit cell resting on a block's VSS edge failed pSD.j1, with its VDD edge 0.42 um from it failed NW.d1 and shorted the rails, and at a row end 1.44 um apart it still left less than the 1.80 um of PWell that NW.b1 asks for.
+     - minor
+     - The block LEF will carry a halo, set by kit DRC runs when the tiler is built. The rule is in Tiles and macro.
+     - Pending: the block LEF and its halo.
+   * - 14
+     - A pin landing on the first or last Metal1 track inside a row lies 0.055 um from a rail.
+     - minor
+     - Landings are refused closer than M1.b to a rail, which keeps them on tracks 2 to 12.
+     - A layout test of tracks 1, 2, 12 and 13.
+   * - 15
+     - A gate contact pad alone, or with a landing placed straight on it, is under the least Metal1 area of M1.d.
+     - minor
+     - Every cell is checked for Metal1 pieces under M1.d when it is written, and fails the build with their places.
+     - A layout test with a lone pad, and one with a pad and its pin wire.
+
+Points that the review checked and found holding: every abutment flip of hv_tap and hvd_pch, rows mirrored about VDD and VSS, ragged row ends, the well and implant edges at the tap, the third Metal1 track, the keeper's gate length, the pin grid after mirroring, the strap to rail space, thick oxide at the outer rows of a block, and the tap and strap widths. A gap of one or two sites in a row fails NW.b, TGO.e or NW.c1, which agrees with the rule that gaps are filled with hv_fill.

@@ -8,6 +8,10 @@ from .template import template
 NM = 1000
 
 
+class LayoutError(Exception):
+    pass
+
+
 def nm(value):
     return round(value * NM)
 
@@ -119,9 +123,13 @@ class RowCell:
             center, width = min(max(x, low), high), narrow
         center = round(center, 3)
         bottom, top = self.band(row, width)
-        count = int((top - bottom - 2 * t.active_over_contact - t.contact) / t.contact_pitch + 1e-9) + 1
+        # Stacks start contact_inset from the gap, so a wire on a gap track clears their straps.
+        room = top - bottom - t.contact_inset - t.active_over_contact - t.contact
+        if room < -1e-9:
+            raise LayoutError(f"{self.name}: a {width:g} um diffusion holds no contact clear of the gap tracks")
+        count = int(room / t.contact_pitch + 1e-9) + 1
         span = (count - 1) * t.contact_pitch + t.contact
-        start = round(bottom + (top - bottom - span) / 2, 3)
+        start = round(top - t.contact_inset - span if row == "n" else bottom + t.contact_inset, 3)
         for index in range(count):
             y = start + index * t.contact_pitch
             self.shape("Cont", center - reach, y, center + reach, y + t.contact)
@@ -204,8 +212,20 @@ class RowCell:
         t = self.t
         x, y = self.column(column), round(track * t.metal1_pitch, 3)
         across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
+        clear = t.rail_width / 2 + t.metal1_space + along
+        if y < clear - 1e-9 or y > t.height - clear + 1e-9:
+            raise LayoutError(f"{self.name}: a landing on track {track} lies closer than M1.b to a rail")
         self.pin(net, x - across, y - along, x + across, y + along)
         return x, y
 
+    def check(self):
+        """Metal1 pieces below M1.d; the kit's deck would find them too, but later and far from the cause."""
+        least = round(self.rules["M1.d"] * NM * NM)
+        small = [piece.bbox() for piece in self.metal1.merged().each() if piece.area() < least]
+        if small:
+            where = ", ".join(f"({box.center().x / NM:g}, {box.center().y / NM:g})" for box in small)
+            raise LayoutError(f"{self.name}: Metal1 below M1.d at {where}")
+
     def write(self, path):
+        self.check()
         self.layout.write(str(path))

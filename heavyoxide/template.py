@@ -35,10 +35,12 @@ class Template:
     metal1_space: float
     metal1_wide_space: float
     metal1_endcap: float
+    contact_inset: float
     gap_low: float
     gap_mid: float
     gap_high: float
     tap_width: float
+    row_span: float
     tie_width: float
     metal1_pitch: float
     metal2_pitch: float
@@ -87,6 +89,8 @@ def derive(table):
     pad = contact + 2 * table["M1.c1"]
     if short(gap_mid - gap_low, pad / 2 + table["M1.b"] + table["M1.a"] / 2):
         raise RuleError("the gap between the bands holds no third M1 track")
+    clear = table["M1.a"] / 2 + table["M1.b"] + table["M1.c1"]
+    contact_inset = round(max(table["Cnt.c"], nmos_top - (gap_low - clear), (gap_high + clear) - pmos_bottom), 3)
 
     # COLUMNS
     # Gates and contacts alternate on the Metal2 pitch, so every column lies on the routing grid.
@@ -96,6 +100,11 @@ def derive(table):
     keeper_length = round(2 * (site - contact / 2 - table["Cnt.f"]), 3)
     tap_sites = -(-round((tie_width + 2 * table["NW.e1"]) * 1000) // round(site * 1000))
 
+    # LATCH-UP
+    # Every active must lie within LU.a and LU.b of a tie; the ties sit in the middle of the taps.
+    tie_inset = (tap_sites * site - tie_width) / 2
+    span_sites = int(round(2 * (min(table["LU.a"], table["LU.b"]) - tie_inset) * 1000) // round(site * 1000))
+
     return Template(
         site_width=site, height=height, rail_width=RAIL_WIDTH, band_margin=margin,
         nmos_bottom=nmos_bottom, nmos_top=nmos_top, nwell_bottom=nwell_bottom, nwell_top=nwell_top,
@@ -103,9 +112,9 @@ def derive(table):
         gate_length=gate_length, keeper_length=keeper_length, poly_extension=table["Gat.c"],
         contact=contact, contact_pitch=round(contact + table["Cnt.b"], 3), contact_to_gate=table["Cnt.f"],
         active_over_contact=table["Cnt.c"], poly_over_contact=table["Cnt.d"],
-        metal1_width=table["M1.a"], metal1_space=table["M1.b"], metal1_wide_space=table["M1.e"], metal1_endcap=table["M1.c1"],
+        metal1_width=table["M1.a"], metal1_space=table["M1.b"], metal1_wide_space=table["M1.e"], metal1_endcap=table["M1.c1"], contact_inset=contact_inset,
         gap_low=gap_low, gap_mid=gap_mid, gap_high=gap_high,
-        tap_width=round(tap_sites * site, 3), tie_width=tie_width,
+        tap_width=round(tap_sites * site, 3), row_span=round(span_sites * site, 3), tie_width=tie_width,
         metal1_pitch=table.pitch("Metal1"), metal2_pitch=site, metal3_pitch=table.pitch("Metal3"), metal4_pitch=table.pitch("Metal4"),
         via1=table["V1.a"], metal4_strap=round(2 * table.pitch("Metal4") - table["Mn.e"] - table["Mn.a"], 3),
         carry_tracks=(round(2 * site, 3), round(3 * site, 3)),

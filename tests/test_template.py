@@ -24,6 +24,7 @@ DOC_ITEMS = {
     "gate contact track, middle": "gap_mid",
     "gate contact track, high": "gap_high",
     "hv_tap width": "tap_width",
+    "longest row between two taps": "row_span",
     "Metal4 strap width": "metal4_strap",
 }
 
@@ -67,6 +68,15 @@ def test_bands_meet_the_well_rules_exactly():
     assert t.pmos_bottom - t.psd_bottom == pytest.approx(table["pSD.i1"])
     assert t.psd_bottom - t.nmos_top >= table["pSD.j1"]
     assert t.nwell_top - t.pmos_top >= table["NW.e1"]
+
+
+def test_row_span_is_the_longest_within_latch_up_reach():
+    t, table = template(), rules()
+    reach = min(table["LU.a"], table["LU.b"])
+    tie_inset = (t.tap_width - t.tie_width) / 2
+    assert t.row_span / 2 + tie_inset <= reach
+    assert (t.row_span + t.site_width) / 2 + tie_inset > reach
+    assert derive(Altered(LU_b=reach - 0.5)).row_span == pytest.approx(t.row_span - 2 * t.site_width)
 
 
 def test_row_is_whole_tracks():

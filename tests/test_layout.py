@@ -1,0 +1,61 @@
+import pytest
+
+from heavyoxide.layout import Gate, LayoutError, RowCell
+from heavyoxide.rules import rules
+from heavyoxide.template import template
+
+
+def widths(low, high):
+    return [round(low + step / 100, 2) for step in range(round((high - low) * 100) + 1)]
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_straps_clear_a_wire_on_the_gap_tracks_for_every_width(row):
+    t = template()
+    widest = t.nmos_top - t.nmos_bottom if row == "n" else t.pmos_top - t.pmos_bottom
+    track = t.gap_low if row == "n" else t.gap_high
+    for width in widths(0.32, widest):
+        cell = RowCell("probe", 6)
+        cell.strip(row, 1, ["a", Gate("g", width), "b"])
+        for net in "ab":
+            _, bottom, top = cell.strap(row, net, 1 if net == "a" else 3)
+            space = track - t.metal1_width / 2 - top if row == "n" else bottom - (track + t.metal1_width / 2)
+            assert space >= rules()["M1.b"] - 1e-9, (row, width, space)
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+def test_diffusion_just_too_narrow_for_a_contact_fails(row):
+    t = template()
+    least = round(t.contact_inset + t.contact + t.active_over_contact, 3)
+    RowCell("probe", 6).strip(row, 1, ["a", Gate("g", least), "b"])
+    with pytest.raises(LayoutError, match="holds no contact"):
+        RowCell("probe", 6).strip(row, 1, ["a", Gate("g", round(least - 0.005, 3)), "b"])
+
+
+def test_landings_keep_off_the_rails():
+    cell = RowCell("probe", 6)
+    cell.landing("A", 1, 2)
+    cell.landing("B", 2, 12)
+    for track in (1, 13):
+        with pytest.raises(LayoutError, match=f"track {track} lies closer than M1.b"):
+            cell.landing("C", 3, track)
+
+
+def test_lone_gate_pad_is_below_the_least_metal1_area(tmp_path):
+    cell = RowCell("probe", 4)
+    cell.frame()
+    cell.strip("n", 1, ["VSS", Gate("g", 1.0), None])
+    cell.poly({("n", 2): "low"})
+    with pytest.raises(LayoutError, match=r"below M1.d at \(0.96, 2.04\)"):
+        cell.write(tmp_path / "probe.gds")
+
+
+def test_pad_with_a_pin_wire_meets_the_least_area(tmp_path):
+    t = template()
+    cell = RowCell("probe", 4)
+    cell.frame()
+    cell.strip("n", 1, ["VSS", Gate("g", 1.0), None])
+    cell.poly({("n", 2): "low"})
+    x, y = cell.landing("g", 2, 4)
+    cell.wire((x, y), (x, t.gap_low))
+    cell.write(tmp_path / "probe.gds")

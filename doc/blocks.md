@@ -2,6 +2,10 @@
 
 The tiles and the 32-bit macros are not built yet. This note holds the rules that they must meet beyond the architecture's plan, so that the tiler, the benches and the datasheet start from them. Each rule has a row in signoff/pending until its bench checks it.
 
+## Halo
+
+Nothing else may be placed against a block's edge. Kit DRC runs made during the review of the drawn template showed that a 1.2 V kit cell resting on a block's VSS edge fails pSD.j1, that a kit cell whose VDD edge lies 0.42 um from a block's VSS edge fails NW.d1 and shorts the rails (0.66 um was clean), and that NW.b1 asks for 1.80 um of PWell between a block's NWell and a kit cell's at a row end. The block LEF will carry a halo that keeps these spaces, and the tiler's DRC runs will confirm it.
+
 ## adder32_dyn
 
 The macro uses a four-phase bundled-data handshake (the broad protocol of "Reconfigurable Latch Controllers for Low Power Asynchronous Circuits", section 2).

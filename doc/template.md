@@ -25,6 +25,7 @@ Every number below is computed by `heavyoxide/template.py` from the kit's rule v
 | gate contact track, middle | 2.44 | midway |
 | gate contact track, high | 2.84 | pmos bottom - Cnt.e - half contact |
 | hv_tap width | 1.92 | tie + 2 NW.e1, in whole sites |
+| longest row between two taps | 37.92 | LU.a and LU.b from the tie in each tap, in whole sites |
 | Metal4 strap width | 0.52 | two Metal4 pitches less Mn.e and Mn.a |
 
 ThickGateOx covers each cell exactly to its boundary, so abutted cells merge into one region. pSD covers the full width of a cell from its bottom edge to the VDD edge, except in hv_tap, which has no pSD over its NWell tie and its own pSD around the substrate tie (pSD.c). NWell covers the full width of every cell.
@@ -65,7 +66,7 @@ C0S and C1S are the carry in pair to hvd_sum, and C0V and C1V the carry out pair
 
 ## Taps and supplies
 
-Every row of a tile or block has an hv_tap at each end, so no active lies more than 20 um (LU.a, LU.b) from a tie of its well. The cells between the two taps of a row may therefore span up to about 40 um. Each tile has ten rows, so both of its outer edges carry VSS and tiles stack without mirroring. Two Metal4 straps of 0.52 um run vertically over each tap column, VSS at 0.48 um and VDD at 1.44 um from the tap's left edge, with via stacks onto the Metal1 rails.
+Every row of a tile or block has an hv_tap at each end, so no active lies more than 20 um (LU.a, LU.b) from a tie of its well. The ties sit 0.81 um inside the taps, so the cells between the two taps of a row may span at most 79 sites (37.92 um). The tiler must check this itself, because the kit's LU.b check flags only an active that lies wholly beyond 20 um, and so misses one that straddles the limit. Each tile has ten rows, so both of its outer edges carry VSS and tiles stack without mirroring. Two Metal4 straps of 0.52 um run vertically over each tap column, VSS at 0.48 um and VDD at 1.44 um from the tap's left edge, with via stacks onto the Metal1 rails.
 
 ## Changes from the plan
 
