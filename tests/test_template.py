@@ -23,6 +23,7 @@ DOC_ITEMS = {
     "gate contact track, low": "gap_low",
     "gate contact track, middle": "gap_mid",
     "gate contact track, high": "gap_high",
+    "contact stack inset from the gap": "contact_inset",
     "hv_tap width": "tap_width",
     "longest row between two taps": "row_span",
     "Metal4 strap width": "metal4_strap",

@@ -24,6 +24,7 @@ Every number below is computed by `heavyoxide/template.py` from the kit's rule v
 | gate contact track, low | 2.04 | nmos top + Cnt.e + half contact |
 | gate contact track, middle | 2.44 | midway |
 | gate contact track, high | 2.84 | pmos bottom - Cnt.e - half contact |
+| contact stack inset from the gap | 0.09 | a strap end M1.b clear of a wire on a gap track |
 | hv_tap width | 1.92 | tie + 2 NW.e1, in whole sites |
 | longest row between two taps | 37.92 | LU.a and LU.b from the tie in each tap, in whole sites |
 | Metal4 strap width | 0.52 | two Metal4 pitches less Mn.e and Mn.a |
@@ -33,6 +34,8 @@ ThickGateOx covers each cell exactly to its boundary, so abutted cells merge int
 ## Columns
 
 Gate columns and contact columns alternate on the Metal2 pitch, so the gate pitch is 0.96 um and every column lies on a routing track. The first column of a cell is at 0.48 um, which keeps active 0.33 um from the cell edge. A contact column holds its contacts on the track unless the diffusion narrows next to a keeper, where they move off the track (by 0.03 um in hvd_pch) to keep Cnt.c.
+
+Contact stacks start 0.09 um from the diffusion edge that faces the gap and step away from it, so that a wire on the low or high gap track clears every strap whatever the device width. A contacted diffusion is therefore at least 0.32 um wide.
 
 All nmos actives are held against the top of the nmos band and all pmos actives against the bottom of the pmos band, so that gates of different widths line up at the gap. Where two gates of a diffusion differ in width, the wide part stops Gat.d short of the narrow gate.
 
