@@ -84,7 +84,7 @@ These cases were found by reading the plan and the specification. The blocks the
 Review of the drawn template
 ----------------------------
 
-The first cells changed the template. Its changes are listed in Slice template, section Changes from the plan, and were reviewed in the same way, by reading and by kit DRC runs on rows, mirrored row pairs, gaps and block edges built from hv_tap and hvd_pch.
+The first cells changed the template. Its changes are listed in Slice template, section Changes from the plan. A second review worked cases against them by reading and by kit DRC runs on rows, mirrored row pairs, gaps and block edges built from hv_tap and hvd_pch.
 
 .. list-table::
    :header-rows: 1

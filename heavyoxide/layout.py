@@ -56,8 +56,6 @@ class RowCell:
     def frame(self, psd=True):
         """Rails, NWell, pSD, ThickGateOx and the boundary."""
         t, half = self.t, self.t.rail_width / 2
-        self.shape("Metal1", 0, -half, self.width, half)
-        self.shape("Metal1", 0, t.height - half, self.width, t.height + half)
         self.shape("NWell", 0, t.nwell_bottom, self.width, t.nwell_top)
         if psd:
             self.shape("pSD", 0, t.psd_bottom, self.width, t.psd_top)
@@ -171,11 +169,12 @@ class RowCell:
                 pad = {"low": t.gap_low, "mid": t.gap_mid, "high": t.gap_high, None: None}[track]
                 bottom = self.band("n", lower.width)[0] - extension if lower else None
                 top = self.band("p", upper.width)[1] + extension if upper else None
+                # A gate of one row reaches into the gap as far as its contact.
                 reach = t.contact / 2 + t.poly_over_contact
                 if bottom is None:
-                    bottom = min(t.pmos_bottom - extension, pad - reach if pad else t.pmos_bottom - extension)
+                    bottom = t.pmos_bottom - extension if pad is None else min(t.pmos_bottom - extension, pad - reach)
                 if top is None:
-                    top = max(t.nmos_top + extension, pad + reach if pad else t.nmos_top + extension)
+                    top = t.nmos_top + extension if pad is None else max(t.nmos_top + extension, pad + reach)
                 length = max(gate.length for gate in (lower, upper) if gate)
                 self.shape("GatPoly", x - length / 2, bottom, x + length / 2, top)
                 if pad is not None:
@@ -190,7 +189,7 @@ class RowCell:
         half, over = t.metal1_width / 2, t.contact / 2 + t.metal1_endcap
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if x1 != x2 and y1 != y2:
-                raise ValueError(f"{self.name}: the wire from {(x1, y1)} to {(x2, y2)} is not straight")
+                raise LayoutError(f"{self.name}: the wire from {(x1, y1)} to {(x2, y2)} is not straight")
             if y1 == y2:
                 self.shape("Metal1", min(x1, x2) - over, y1 - half, max(x1, x2) + over, y1 + half)
             else:
