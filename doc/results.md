@@ -1,6 +1,6 @@
 # Results
 
-These are the results of CI runs of commit a3ed623 on a clean clone with an empty HOME, on an 8-core machine and again restricted to two of its cores with taskset.
+These are the results of CI runs of commit b532d8f on a clean clone with an empty HOME, on an 8-core machine and again restricted to two of its cores with taskset.
 
 ## Sign-off
 
@@ -28,9 +28,9 @@ The areas are signoff's figures, and they equal the cells' widths times the row 
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install (pip) | 2 | 2 |
+| install (pip) | 2 | 3 |
 | test (`make test`, 59 tests) | 1 | 1 |
-| make (build and `signoff run`) | 14 | 25 |
-| whole of .ci/run | 17 | 28 |
+| make (build and `signoff run`) | 13 | 25 |
+| whole of .ci/run | 16 | 28 |
 
-On two cores the longest signoff checks were abutment (21 s), logic (19 s) and drc (18 s), which run side by side. The characteriser, the flow and the benches will take most of the 60-minute budget, and their times will be added here as they land.
+On two cores the longest signoff checks were logic (21 s), abutment (20 s) and drc (20 s), which run side by side. The characteriser, the flow and the benches will take most of the 60-minute budget, and their times will be added here as they land.
