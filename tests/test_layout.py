@@ -41,21 +41,21 @@ def test_landings_keep_off_the_rails():
             cell.landing("C", 3, track)
 
 
-def test_lone_gate_pad_is_below_the_least_metal1_area(tmp_path):
+def cell_with_a_lone_pad():
     cell = RowCell("probe", 4)
     cell.frame()
     cell.strip("n", 1, ["VSS", Gate("g", 1.0), None])
     cell.poly({("n", 2): "low"})
+    return cell
+
+
+def test_lone_gate_pad_is_below_the_least_metal1_area(tmp_path):
     with pytest.raises(LayoutError, match=r"below M1.d at \(0.96, 2.04\)"):
-        cell.write(tmp_path / "probe.gds")
+        cell_with_a_lone_pad().write(tmp_path / "probe.gds")
 
 
 def test_pad_with_a_pin_wire_meets_the_least_area(tmp_path):
-    t = template()
-    cell = RowCell("probe", 4)
-    cell.frame()
-    cell.strip("n", 1, ["VSS", Gate("g", 1.0), None])
-    cell.poly({("n", 2): "low"})
+    cell = cell_with_a_lone_pad()
     x, y = cell.landing("g", 2, 4)
-    cell.wire((x, y), (x, t.gap_low))
+    cell.wire((x, y), (x, template().gap_low))
     cell.write(tmp_path / "probe.gds")
