@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .rules import rules
+from .rules import rules, snap_up
 from .template import template
 
 NM = 1000
@@ -14,6 +14,10 @@ class LayoutError(Exception):
 
 def nm(value):
     return round(value * NM)
+
+
+def snap_down(value):
+    return -snap_up(-value)
 
 
 @dataclass
@@ -71,8 +75,11 @@ class RowCell:
         return self.t.pmos_bottom, round(self.t.pmos_bottom + width, 3)
 
     # DEVICES
-    def strip(self, row, first, items):
-        """A diffusion from column first: net, Gate, net, ... net. A net of None is left without contact."""
+    def strip(self, row, first, items, most=None):
+        """A diffusion from column first: net, Gate, net, ... net. A net of None is left without contact.
+
+        most caps the contacts of every net but the row's supply, so that the band below or above them stays free.
+        """
         t, gate_space = self.t, self.rules["Gat.d"]
         gates = [(first + index, item) for index, item in enumerate(items) if isinstance(item, Gate)]
         for column, gate in gates:
@@ -101,13 +108,14 @@ class RowCell:
                     self._active(row, edge_left_wide, edge_right, wide)
                     contact_left = edge_left_wide
             if net:
-                self._contacts(row, x, edge_left, edge_right, contact_left, contact_right, narrow, wide, left, right, net)
+                cap = None if net == {"n": "VSS", "p": "VDD"}[row] else most
+                self._contacts(row, x, edge_left, edge_right, contact_left, contact_right, narrow, wide, left, right, net, cap)
 
     def _active(self, row, x1, x2, width):
         bottom, top = self.band(row, width)
         self.shape("Activ", x1, bottom, x2, top)
 
-    def _contacts(self, row, x, edge_left, edge_right, wide_left, wide_right, narrow, wide, left, right, net):
+    def _contacts(self, row, x, edge_left, edge_right, wide_left, wide_right, narrow, wide, left, right, net, most=None):
         """Contacts down the column, in the wide part of the diffusion where they fit there."""
         t = self.t
         reach = t.contact / 2
@@ -126,6 +134,8 @@ class RowCell:
         if room < -1e-9:
             raise LayoutError(f"{self.name}: a {width:g} um diffusion holds no contact clear of the gap tracks")
         count = int(room / t.contact_pitch + 1e-9) + 1
+        if most:
+            count = min(count, most)
         span = (count - 1) * t.contact_pitch + t.contact
         start = round(top - t.contact_inset - span if row == "n" else bottom + t.contact_inset, 3)
         for index in range(count):
@@ -155,6 +165,7 @@ class RowCell:
         """Gate poly, one piece where both rows share a gate net, with contacts in the gap.
 
         pads gives the gap track of each contact by column, or by (row, column) for a gate of one row.
+        A track is low, mid or high, or a height in um for a contact outside the gap.
         """
         t, extension = self.t, self.t.poly_extension
         columns = sorted({column for _, column in self.gates})
@@ -166,7 +177,7 @@ class RowCell:
                 if not lower and not upper:
                     continue
                 track = pads.get(column) if lower and upper else pads.get(("n" if lower else "p", column))
-                pad = {"low": t.gap_low, "mid": t.gap_mid, "high": t.gap_high, None: None}[track]
+                pad = self.track(track)
                 bottom = self.band("n", lower.width)[0] - extension if lower else None
                 top = self.band("p", upper.width)[1] + extension if upper else None
                 # A gate of one row reaches into the gap as far as its contact.
@@ -182,11 +193,18 @@ class RowCell:
                     self.shape("Metal1", x - t.contact / 2, pad - t.contact / 2 - t.metal1_endcap,
                                x + t.contact / 2, pad + t.contact / 2 + t.metal1_endcap)
 
+    def track(self, name):
+        """Height of a gap track by name, or the height itself."""
+        if name is None or isinstance(name, (int, float)):
+            return name
+        return {"low": self.t.gap_low, "mid": self.t.gap_mid, "high": self.t.gap_high}[name]
+
     # WIRING
-    def wire(self, *points):
-        """An M1 path through (x, y) points, reaching an endcap beyond each end."""
+    def wire(self, *points, flush=False):
+        """An M1 path through (x, y) points, reaching an endcap beyond each end, or half its width if flush."""
         t = self.t
-        half, over = t.metal1_width / 2, t.contact / 2 + t.metal1_endcap
+        half = t.metal1_width / 2
+        over = half if flush else t.contact / 2 + t.metal1_endcap
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if x1 != x2 and y1 != y2:
                 raise LayoutError(f"{self.name}: the wire from {(x1, y1)} to {(x2, y2)} is not straight")
@@ -216,6 +234,35 @@ class RowCell:
             raise LayoutError(f"{self.name}: a landing on track {track} lies closer than M1.b to a rail")
         self.pin(net, x - across, y - along, x + across, y + along)
         return x, y
+
+    def pin2(self, net, column, via, *heights):
+        """A Metal2 pin on a column, joined by one Via1 at height via to the Metal1 below.
+
+        The pin holds a whole via point at via and at each of heights, and is at least Mn.d in area.
+        """
+        t, x = self.t, self.column(column)
+        across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
+        half, end = self.rules["Mn.a"] / 2, t.via1 / 2 + self.rules["V1.c1"]
+        bottom, top = min((via, *heights)) - end, max((via, *heights)) + end
+        grow = max(0.0, self.rules["Mn.d"] / (2 * half) - (top - bottom)) / 2
+        bottom, top = snap_down(bottom - grow), snap_up(top + grow)
+        self.shape("Metal1", x - across, via - along, x + across, via + along)
+        self.shape("Via1", x - t.via1 / 2, via - t.via1 / 2, x + t.via1 / 2, via + t.via1 / 2)
+        self.shape("Metal2", x - half, bottom, x + half, top)
+        self.shape("Metal2.pin", x - half, bottom, x + half, top)
+        self.pins.setdefault(net, []).append((x - half, bottom, x + half, top))
+        self.cell.shapes(self.layout.layer(*self.rules.layer("Metal2.text"))).insert(db.Text(net, nm(x), nm(via)))
+        return x
+
+    def jumper(self, column, low, high):
+        """A Metal2 strap on a column joining the Metal1 at two heights, over whatever Metal1 runs between."""
+        t, x = self.t, self.column(column)
+        across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
+        half, end = self.rules["Mn.a"] / 2, t.via1 / 2 + self.rules["V1.c1"]
+        for y in (low, high):
+            self.shape("Metal1", x - across, y - along, x + across, y + along)
+            self.shape("Via1", x - t.via1 / 2, y - t.via1 / 2, x + t.via1 / 2, y + t.via1 / 2)
+        self.shape("Metal2", x - half, min(low, high) - end, x + half, max(low, high) + end)
 
     def check(self):
         """Metal1 pieces below M1.d; the kit's deck would find them too, but later and far from the cause."""

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, fields
 from functools import lru_cache
 
@@ -6,7 +7,8 @@ from .rules import RuleError, rules, snap_up
 TRACKS_PER_ROW = 14
 RAIL_WIDTH = 0.44  # carries the current of a 40 um slice with room
 NMOS_BAND = 1.40  # rest of the row goes to pmos
-SIGNAL_TRACKS = ["A", "A_N", "B", "B_N", "S", "EVAL", "V", "C0S", "C1S", "C0V", "C1V"]
+SIGNAL_TRACKS = ["EVAL", "B", "B_N", "S", "V", "A_N", "A", "C0S", "C1S", "C0V", "C1V"]
+FIRST_TRACK = 2  # the lowest Metal1 track that holds a landing clear of the rail
 
 
 @dataclass(frozen=True)
@@ -39,6 +41,9 @@ class Template:
     gap_low: float
     gap_mid: float
     gap_high: float
+    channel_low: float
+    channel_high: float
+    pmos_channel: float
     tap_width: float
     row_span: float
     tie_width: float
@@ -48,11 +53,16 @@ class Template:
     metal4_pitch: float
     via1: float
     metal4_strap: float
-    carry_tracks: tuple
     signal_tracks: tuple
 
     def rows(self):
         return [(field.name, getattr(self, field.name)) for field in fields(self)]
+
+    def track_y(self, name):
+        found = dict(self.signal_tracks)
+        if name not in found:
+            raise RuleError(f"the template has no track {name}")
+        return found[name]
 
 
 def short(have, need):
@@ -89,6 +99,11 @@ def derive(table):
     pad = contact + 2 * table["M1.c1"]
     if short(gap_mid - gap_low, pad / 2 + table["M1.b"] + table["M1.a"] / 2):
         raise RuleError("the gap between the bands holds no third M1 track")
+    # Two channels run under the nmos where a stack caps its contacts, the lower one M1.e off the rail.
+    channel_low = snap_up(RAIL_WIDTH / 2 + table["M1.e"] + table["M1.a"] / 2)
+    channel_high = round(channel_low + table["M1.a"] + table["M1.b"], 3)
+    pitch = table.pitch("Metal1")
+    pmos_channel = round(math.ceil(round((gap_high + table["M1.a"] + table["M1.b"]) / pitch, 6)) * pitch, 3)
     clear = table["M1.a"] / 2 + table["M1.b"] + table["M1.c1"]
     contact_inset = round(max(table["Cnt.c"], nmos_top - (gap_low - clear), (gap_high + clear) - pmos_bottom), 3)
 
@@ -114,11 +129,11 @@ def derive(table):
         active_over_contact=table["Cnt.c"], poly_over_contact=table["Cnt.d"],
         metal1_width=table["M1.a"], metal1_space=table["M1.b"], metal1_wide_space=table["M1.e"], metal1_endcap=table["M1.c1"], contact_inset=contact_inset,
         gap_low=gap_low, gap_mid=gap_mid, gap_high=gap_high,
+        channel_low=channel_low, channel_high=channel_high, pmos_channel=pmos_channel,
         tap_width=round(tap_sites * site, 3), row_span=round(span_sites * site, 3), tie_width=tie_width,
         metal1_pitch=table.pitch("Metal1"), metal2_pitch=site, metal3_pitch=table.pitch("Metal3"), metal4_pitch=table.pitch("Metal4"),
         via1=table["V1.a"], metal4_strap=round(2 * table.pitch("Metal4") - table["Mn.e"] - table["Mn.a"], 3),
-        carry_tracks=(round(2 * site, 3), round(3 * site, 3)),
-        signal_tracks=tuple((name, round((index + 1) * table.pitch("Metal3"), 3)) for index, name in enumerate(SIGNAL_TRACKS)),
+        signal_tracks=tuple((name, round((index + FIRST_TRACK) * table.pitch("Metal3"), 3)) for index, name in enumerate(SIGNAL_TRACKS)),
     )
 
 

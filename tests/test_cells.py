@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 import pytest
 
@@ -44,14 +46,60 @@ def test_gate_columns_lie_on_the_metal2_grid(cell):
         assert on_grid(gate.bbox().center().x, template().site_width)
 
 
+def grid_points(box):
+    """Via points of the routing grid that a pin box holds whole."""
+    t, half = template(), nm(rules()["V1.a"]) // 2
+    if not on_grid(box.center().x, t.site_width):
+        return []
+    pitch = nm(t.metal1_pitch)
+    first = -(-(box.bottom + half) // pitch)
+    return [(box.center().x, step * pitch) for step in range(first, (box.top - half) // pitch + 1)]
+
+
 def test_signal_pins_hold_a_grid_landing(cell):
-    t, via = template(), nm(rules()["V1.a"])
+    via = nm(rules()["V1.a"])
     for net, corners in cell.pins.items():
         if net in ("VDD", "VSS"):
             continue
         boxes = [box_of(one) for one in corners]
-        assert any(on_grid(box.center().x, t.site_width) and on_grid(box.center().y, t.metal1_pitch) for box in boxes), net
+        assert any(grid_points(box) for box in boxes), net
         assert all(box.width() >= via for box in boxes), net
+
+
+# pin: the slice track it lies under
+SLICE_PINS = {
+    "hvd_carry": {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "EVAL": "EVAL",
+                  "C0I": "C0S", "C1I": "C1S", "C0O": "C0V", "C1O": "C1V"},
+    "hvd_sum": {"A": "A", "A_N": "A_N", "B": "B", "B_N": "B_N", "EVAL": "EVAL", "C0I": "C0S", "C1I": "C1S", "S": "S"},
+}
+
+
+@pytest.mark.parametrize("name", sorted(SLICE_PINS))
+def test_slice_pins_lie_under_their_tracks(name):
+    cell, t = build.generate(name), template()
+    assert set(cell.pins) - {"VDD", "VSS"} == set(SLICE_PINS[name])
+    for net, track in SLICE_PINS[name].items():
+        heights = {y for one in cell.pins[net] for _, y in grid_points(box_of(one))}
+        assert nm(t.track_y(track)) in heights, (net, track)
+
+
+def test_carry_pins_alone_hold_the_four_carry_columns():
+    cell = build.generate("hvd_carry")
+    metal2 = region(cell, "Metal2").merged()
+    carry = {net: box_of(cell.pins[net][0]) for net in ("C0I", "C0O", "C1I", "C1O")}
+    assert (metal2 ^ db.Region(list(carry.values()))).is_empty()
+    assert len({box.center().x for box in carry.values()}) == 4
+    others = {box_of(one).center().x for net, corners in cell.pins.items() if net not in carry for one in corners}
+    assert not others & {box.center().x for box in carry.values()}
+
+
+def test_sum_jumper_stays_off_the_pin_columns():
+    cell = build.generate("hvd_sum")
+    pins = db.Region([box_of(one) for net, corners in cell.pins.items() if net not in ("VDD", "VSS") for one in corners])
+    jumper = region(cell, "Metal2")
+    assert jumper.count() == 1
+    for box in pins.each():
+        assert abs(box.bbox().center().x - jumper.bbox().center().x) >= nm(template().site_width)
 
 
 def test_rails_span_the_cell(cell):
@@ -76,3 +124,28 @@ def test_keeper_has_one_gate_contact():
 
 def test_dynamic_node_is_no_pin():
     assert set(build.generate("hvd_pch").pins) == {"A", "EVAL", "Y", "VDD", "VSS"}
+
+
+def test_every_keeper_of_the_central_cells_has_one_gate_contact():
+    t = template()
+    for name in ("hvd_carry", "hvd_sum"):
+        cell = build.generate(name)
+        keepers = [piece for piece in region(cell, "GatPoly").merged().each() if piece.bbox().width() == nm(t.keeper_length)]
+        assert len(keepers) == (2 if name == "hvd_carry" else 1), name
+        for keeper in keepers:
+            assert region(cell, "Cont").interacting(db.Region(keeper)).count() == 1, name
+
+
+def test_doc_gives_the_carry_columns(root):
+    text = (root / "doc" / "template.md").read_text()
+    cell = build.generate("hvd_carry")
+    for net in ("C0O", "C0I", "C1I", "C1O"):
+        x1, _, x2, _ = cell.pins[net][0]
+        assert re.search(rf"\|\s*{net}\s*\|\s*{(x1 + x2) / 2:.2f}\s*\|", text), net
+
+
+def test_carry_runs_along_a_rail_stay_apart():
+    cell, table = build.generate("hvd_carry"), rules()
+    centre = {net: (cell.pins[net][0][0] + cell.pins[net][0][2]) / 2 for net in ("C0O", "C0I", "C1I", "C1O")}
+    c0, c1 = sorted((centre["C0O"], centre["C0I"])), sorted((centre["C1I"], centre["C1O"]))
+    assert c1[0] - c0[1] >= table["Mn.a"] + table["Mn.b"] - 1e-9

@@ -1,6 +1,6 @@
 import pytest
 
-from heavyoxide.layout import Gate, LayoutError, RowCell
+from heavyoxide.layout import Gate, LayoutError, RowCell, nm
 from heavyoxide.rules import rules
 from heavyoxide.template import template
 
@@ -59,3 +59,42 @@ def test_pad_with_a_pin_wire_meets_the_least_area(tmp_path):
     x, y = cell.landing("g", 2, 4)
     cell.wire((x, y), (x, template().gap_low))
     cell.write(tmp_path / "probe.gds")
+
+
+@pytest.mark.parametrize("width", widths(0.32, 1.40))
+def test_capped_stacks_clear_both_channels(width):
+    t = template()
+    cell = RowCell("probe", 6)
+    cell.strip("n", 1, ["VSS", Gate("g", width), "a"], most=2)
+    _, bottom, _ = cell.strap("n", "a", 3)
+    assert bottom - (t.channel_high + t.metal1_width / 2) >= rules()["M1.b"] - 1e-9, width
+    _, supply, _ = cell.strap("n", "VSS", 1)
+    assert supply <= bottom
+
+
+def test_channels_keep_off_the_rail_and_each_other():
+    t, table = template(), rules()
+    assert t.channel_low - t.metal1_width / 2 - t.rail_width / 2 >= table["M1.e"] - 1e-9
+    assert t.channel_high - t.channel_low - t.metal1_width >= table["M1.b"] - 1e-9
+    assert t.pmos_channel - t.gap_high - t.metal1_width >= table["M1.b"] - 1e-9
+    assert round(t.pmos_channel / t.metal1_pitch, 6).is_integer()
+
+
+def test_metal2_pin_grows_to_the_least_area_and_holds_its_vias():
+    t, table = template(), rules()
+    cell = RowCell("probe", 6)
+    cell.pin2("C", 2, 2.52)
+    cell.pin2("D", 4, 1.68, 3.78)
+    for net, heights in (("C", [2.52]), ("D", [1.68, 3.78])):
+        x1, y1, x2, y2 = cell.pins[net][0]
+        assert (x2 - x1) * (y2 - y1) >= table["Mn.d"] - 1e-9
+        for y in heights:
+            assert y1 <= y - t.via1 / 2 - table["V1.c1"] + 1e-9 and y + t.via1 / 2 + table["V1.c1"] <= y2 + 1e-9
+
+
+def test_flush_wire_ends_half_its_width_past_the_point():
+    t = template()
+    cell = RowCell("probe", 6)
+    cell.wire((1.0, 1.0), (1.0, 2.0), flush=True)
+    box = cell.metal1.bbox()
+    assert box.bottom == nm(1.0 - t.metal1_width / 2) and box.top == nm(2.0 + t.metal1_width / 2)

@@ -1,0 +1,81 @@
+from ..layout import Gate, RowCell
+from ..template import template
+
+STACK = 1.40
+OUT_N, OUT_P = 1.00, 2.00
+PRECHARGE, KEEPER = 1.00, 0.30
+
+
+def build():
+    t = template()
+    cell = RowCell("hvd_carry", 32)
+    cell.frame()
+    low, high = t.channel_low, t.channel_high
+
+    # DEVICES
+    cell.strip("n", 1, ["C0O", Gate("x0", OUT_N), "VSS"])
+    cell.strip("n", 5, ["VSS", Gate("EVAL", STACK), None, Gate("B_N", STACK), "ra", Gate("A_N", STACK), "x0",
+                        Gate("C0I", STACK), "t", Gate("A", STACK), "ra"], most=2)
+    cell.strip("n", 17, ["rb", Gate("A_N", STACK), "t", Gate("C1I", STACK), "x1", Gate("A", STACK), "rb",
+                         Gate("B", STACK), None, Gate("EVAL", STACK), "VSS"], most=2)
+    cell.strip("n", 29, ["VSS", Gate("x1", OUT_N), "C1O"])
+    cell.strip("p", 1, ["C0O", Gate("x0", OUT_P), "VDD", Gate("C0O", KEEPER, t.keeper_length), "x0",
+                        Gate("EVAL", PRECHARGE), "VDD"])
+    cell.strip("p", 25, ["VDD", Gate("EVAL", PRECHARGE), "x1", Gate("C1O", KEEPER, t.keeper_length), "VDD",
+                         Gate("x1", OUT_P), "C1O"])
+    cell.poly({2: "mid", ("p", 4): "high", 6: "low", ("n", 8): "low", ("n", 10): "high", ("n", 12): "low",
+               ("n", 14): t.pmos_channel, ("n", 18): "high", ("n", 20): "low", ("n", 22): t.pmos_channel,
+               ("n", 24): "low", 26: "low", ("p", 28): "high", 30: "mid"})
+
+    # OUTPUTS AND KEEPER GATES
+    for out, column, keeper in (("C0O", 1, 4), ("C1O", 31, 28)):
+        x, _, n_top = cell.strap("n", out, column)
+        _, p_bottom, _ = cell.strap("p", out, column)
+        cell.wire((x, n_top), (x, p_bottom))
+        cell.wire((x, t.gap_high), (cell.column(keeper), t.gap_high))
+
+    # DYNAMIC NODES
+    for node, gate, p_column, n_column in (("x0", 2, 5, 11), ("x1", 30, 27, 21)):
+        x_p, p_bottom, _ = cell.strap("p", node, p_column)
+        x_n, _, n_top = cell.strap("n", node, n_column)
+        cell.wire((x_p, p_bottom), (x_p, t.gap_mid))
+        cell.wire((x_n, n_top), (x_n, t.gap_mid))
+        cell.wire((cell.column(gate), t.gap_mid), (x_n, t.gap_mid))
+
+    # STACK NODES
+    # ra and rb run under the stack on the upper channel, t over it on the middle track.
+    for net, left, right in (("ra", 9, 15), ("rb", 17, 23)):
+        for column in (left, right):
+            x, bottom, _ = cell.strap("n", net, column)
+            cell.wire((x, bottom), (x, high), flush=True)
+        cell.wire((cell.column(left), high), (cell.column(right), high), flush=True)
+    for column in (13, 19):
+        x, _, top = cell.strap("n", "t", column)
+        cell.wire((x, top), (x, t.gap_mid))
+    cell.wire((cell.column(13), t.gap_mid), (cell.column(19), t.gap_mid))
+
+    # INPUTS
+    for column in (6, 26):
+        cell.wire((cell.column(column), t.gap_low), (cell.column(column), low), flush=True)
+    cell.wire((cell.column(6), low), (cell.column(26), low), flush=True)
+    x, y = cell.landing("EVAL", 6, 2)
+    # The landing is carried down to the channel at its own width, which leaves no notch above the channel.
+    cell.shape("Metal1", x - t.via1 / 2 - cell.rules["V1.c"], low, x + t.via1 / 2 + cell.rules["V1.c"], y)
+    cell.wire((cell.column(10), t.gap_high), (cell.column(18), t.gap_high))
+    cell.landing("A_N", 16, 7)
+    cell.wire((cell.column(14), t.pmos_channel), (cell.column(22), t.pmos_channel))
+    cell.landing("A", 18, 8)
+    for net, column, track in (("B_N", 8, 4), ("B", 24, 3)):
+        x, y = cell.landing(net, column, track)
+        cell.wire((x, y), (x, t.gap_low))
+
+    # CARRY PINS
+    for net, column, track in (("C0I", 12, "C0S"), ("C1I", 20, "C1S")):
+        x, y = cell.column(column), 4 * t.metal1_pitch
+        cell.wire((x, t.gap_low), (x, y))
+        cell.pin2(net, column, y, t.track_y(track))
+    cell.pin2("C0O", 1, t.track_y("C0V"))
+    x, _, top = cell.strap("p", "C1O", 31)
+    cell.wire((x, top), (x, t.track_y("C1V")))
+    cell.pin2("C1O", 31, t.track_y("C1V"))
+    return cell

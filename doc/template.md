@@ -24,6 +24,9 @@ Every number below is computed by `heavyoxide/template.py` from the kit's rule v
 | gate contact track, low | 2.04 | nmos top + Cnt.e + half contact |
 | gate contact track, middle | 2.44 | midway |
 | gate contact track, high | 2.84 | pmos bottom - Cnt.e - half contact |
+| Metal1 channel under the nmos, low | 0.52 | half rail + M1.e + half M1.a |
+| Metal1 channel under the nmos, high | 0.86 | low channel + M1.a + M1.b |
+| Metal1 channel over a free pmos band | 3.36 | first grid track M1.b above the high gap track |
 | contact stack inset from the gap | 0.09 | a strap end M1.b clear of a wire on a gap track |
 | hv_tap width | 1.92 | tie + 2 NW.e1, in whole sites |
 | longest row between two taps | 37.92 | LU.a and LU.b from the tie in each tap, in whole sites |
@@ -39,33 +42,50 @@ Contact stacks start 0.09 um from the diffusion edge that faces the gap and step
 
 All nmos actives are held against the top of the nmos band and all pmos actives against the bottom of the pmos band, so that gates of different widths line up at the gap. Where two gates of a diffusion differ in width, the wide part stops Gat.d short of the narrow gate.
 
-Gate contacts use three tracks in the gap. A gate of the nmos row alone takes the low track, a gate of the pmos row alone the high track, and a gate shared by both rows may take any of the three. A Metal1 wire can pass between a low and a high contact of the same column on the middle track.
+Gate contacts use three tracks in the gap. A gate of the nmos row alone takes the low track, a gate of the pmos row alone the high track, and a gate shared by both rows may take any of the three. A Metal1 wire can pass between a low and a high contact of the same column on the middle track. An nmos gate with no pmos gate above it may also carry its poly up to the high track or into the pmos band and be contacted there, so that wires in the gap pass over it.
+
+A stack may cap its contact stacks at two. A 1.40 um stack then leaves the bottom of the nmos band free for two Metal1 channels at 0.52 and 0.86 um, which run under the whole stack and stop only at supply straps. Where a cell has no pmos over a stretch of columns, the pmos band above the gap is a further channel, at 3.36 um and higher. The central cells use these channels for the joins of their stack nodes, so the three gap tracks are left for the dynamic nodes and outputs.
 
 ## Pins
 
-Signal pins are Metal1 and each holds at least one landing of 0.21 by 0.29 um (a Via1 with V1.c on the sides and V1.c1 at the ends) centred on a point of the routing grid, that is at a multiple of 0.48 um in x and 0.42 um in y from the cell origin. The grid survives mirroring, because cell widths are whole sites and the row height is whole tracks. The carry pins of hvd_carry will be on Metal2 in the carry column.
+Signal pins are Metal1 and each holds at least one landing of 0.21 by 0.29 um (a Via1 with V1.c on the sides and V1.c1 at the ends) centred on a point of the routing grid, that is at a multiple of 0.48 um in x and 0.42 um in y from the cell origin. The grid survives mirroring, because cell widths are whole sites and the row height is whole tracks. In a slice cell every pin lands at the height of its own Metal3 track (table below), so the tiler drops each track onto its pin with a via stack and no Metal2 run.
+
+The carry pins of hvd_carry are Metal2 strips on four carry columns, each with one Via1 to the cell's Metal1 and long enough to reach its track.
 
 ## Tracks of a slice
 
-The carry column is two Metal2 tracks of hvd_carry, at 0.96 and 1.44 um from its left edge, for C0 and C1. They run vertically and the tiler joins bit i to bit i+1 across the shared rail.
-
-Eleven of the fourteen Metal3 tracks carry the horizontal nets of a slice. The tiler drops them onto the cells' pins. Tracks at 0, 5.04 and 5.46 um are left free, the first for the supply via stacks.
+Eleven of the fourteen Metal3 tracks carry the horizontal nets of a slice. The tiler drops them onto the cells' pins. Tracks at 0, 0.42 and 5.46 um are left free, the first for the supply via stacks. Track 1 (0.42 um) holds no net because a Metal1 landing there would lie closer than M1.b to the rail.
 
 | net | y (um) |
 |---|---|
-| A | 0.42 |
-| A_N | 0.84 |
+| EVAL | 0.84 |
 | B | 1.26 |
 | B_N | 1.68 |
 | S | 2.10 |
-| EVAL | 2.52 |
-| V | 2.94 |
-| C0S | 3.36 |
-| C1S | 3.78 |
-| C0V | 4.20 |
-| C1V | 4.62 |
+| V | 2.52 |
+| A_N | 2.94 |
+| A | 3.36 |
+| C0S | 3.78 |
+| C1S | 4.20 |
+| C0V | 4.62 |
+| C1V | 5.04 |
 
 C0S and C1S are the carry in pair to hvd_sum, and C0V and C1V the carry out pair to hvd_cvalid.
+
+## Carry columns
+
+The carry runs through the tile on Metal2, from the carry out of bit i to the carry in of bit i+1, across the rail that the two rows share. It needs two columns per rail. With odd rows mirrored, the strap that enters a row arrives from the cell's VSS side in even rows and from its VDD side in odd rows, and the strap that leaves does the opposite. On a single column the strap out of one row therefore passes over the carry in pin of the same rail in every row of one of the two kinds, whatever the heights of the pins.
+
+hvd_carry puts each rail's carry in and carry out on columns of their own:
+
+| pin | column (um from the cell's left edge) | track |
+|---|---|---|
+| C0O | 0.48 | C0V |
+| C0I | 5.76 | C0S |
+| C1I | 9.60 | C1S |
+| C1O | 14.88 | C1V |
+
+In each row the tiler runs Metal2 from the carry out pin to the outgoing edge of the row, along the shared rail to the carry in column, and from the rail to the carry in pin of the next row. The two runs along a rail (0.48 to 5.76 um and 9.60 to 14.88 um) do not overlap. No other pin of hvd_carry lies on these columns and no pin of a slice lies within 0.6 um of a rail, so the runs along the rails meet no other Metal2. The carry in and carry out tracks are dropped straight onto the same pins.
 
 ## Taps and supplies
 
@@ -82,3 +102,6 @@ The kit's DRC and the rule table moved these numbers from the architecture's fir
 - The keeper's gate length is 0.58 um, the longest that fits between two contact columns.
 - A third Metal1 track runs through the gap between the two rows of gate contacts.
 - hv_tap is 1.92 um wide, because its NWell tie must stay NW.e1 inside the NWell at the end of a row.
+- hv_tap carries pSD over its whole width like every other cell, with a hole of pSD.d1 around its NWell tie. Without pSD in its upper half, a tap and a neighbour diagonal to it across the VDD rail met corner to corner in pSD, which the kit's deck reports as pSD.a and pSD.b.
+- The carry uses four Metal2 columns instead of two, and the Metal3 tracks start at track 2 in a new order, so that every pin of the central cells lies under its track.
+- Contact stacks of a stack may be capped to open the two channels under the nmos.
