@@ -122,3 +122,50 @@ The first cells changed the template. Its changes are listed in Slice template, 
      - A layout test with a lone pad, and one with a pad and its pin wire.
 
 Points that the review checked and found holding: every abutment flip of hv_tap and hvd_pch, rows mirrored about VDD and VSS, ragged row ends, the well and implant edges at the tap, the third Metal1 track, the keeper's gate length, the pin grid after mirroring, the strap to rail space, thick oxide at the outer rows of a block, and the tap and strap widths. A gap of one or two sites in a row fails NW.b, TGO.e or NW.c1, which agrees with the rule that gaps are filled with hv_fill.
+
+Central cells and the carry columns
+-----------------------------------
+
+Drawing hvd_carry showed that the plan's carry column could not be joined across mirrored rows, and the slice template was changed (Slice template, sections Carry columns and Drops). A fresh reviewer, given only the specification, the plan and the template note, then worked cases through the change: even and mirrored rows, the runs along VSS and VDD rails, tile stacking, the drops, the latch-up span, routing by OpenROAD and the C0 cut fault. The abutment check of signoff found the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - One Metal2 column per carry rail. In an even row the carry in pin must lie below the carry out pin so that the strap from the row below and the strap to the row above do not meet, and in a mirrored row it must lie above it. No pair of heights serves both, so the strap out of a row always passes over the carry in pin of the same rail, and Metal2 pins there would short.
+     - serious
+     - Four columns in hvd_carry (C0O 0.48, C0I 5.76, C1I 9.60, C1O 14.88 um). The tiler runs the carry along the shared rail from the carry out column to the carry in column.
+     - Cell tests of the four columns, of the runs along a rail and of the column table in Slice template. Pending: the tiler and signoff drc and lvs of tile8_dyn.
+   * - 17
+     - The carry between tiles was not defined. Bit 7 is a mirrored row, so its carry out leaves on column 0.48 at the rail to the completion rows, while the tile above takes its carry in on column 5.76. A join along the tile edge would stick out 0.10 um past both blocks.
+     - serious
+     - The carry of bit 7 turns along the rail to the first completion row, and the carry in columns run up through both completion rows to the tile edge, so every tile hands its carry on where the next one takes it. Those two columns are kept free of Metal2 in the completion rows and in the carry entry rows of adder32_dyn.
+     - Pending: a tiler test that the carry ports at the top and bottom edges of tile8_dyn have the same x, and signoff drc and lvs of adder32_dyn.
+   * - 18
+     - The lowest pins meet the Metal1 channels. A landing for B at 1.26 um drawn as the end of a vertical wire comes 0.175 um from a channel at 0.86 um beneath it, and one for EVAL at 0.84 um overlaps that channel.
+     - minor
+     - The channels of a cell stop short of the columns of its EVAL and B pins, which hvd_carry and hvd_sum already do.
+     - signoff drc of hvd_carry and hvd_sum.
+   * - 19
+     - A drop is a Metal2 island, which Mn.d makes at least 0.144 um2. A square island next to a carry strap is 0.19 um from it, and two islands of different nets on adjacent tracks of one column overlap.
+     - minor
+     - Islands of 0.27 by 0.54 um, and no two pins of a slice cell on one column.
+     - A cell test that the pins of each slice cell hold distinct columns. Pending: the tiler's unit test of the drop geometry and signoff drc of tile8_dyn.
+   * - 20
+     - hv_tap had no pSD in its upper half. With a tap at the right of a cell in one row and at the left of another cell in the mirrored row above, at the same x, the two cells' pSD met corner to corner across the VDD rail (pSD.a and pSD.b in the kit's deck).
+     - minor
+     - hv_tap carries pSD over its whole width, with a hole of pSD.d1 around its NWell tie.
+     - signoff abutment, rows of 5.88 um.
+   * - 21
+     - The C0 cut fault was planned as a cut of one strap above bit 3, which no longer exists as one piece. The path from bit 3 to bit 4 is now column 0.48 in bit 3, the run along the rail and column 5.76 in bit 4.
+     - minor
+     - The fault cuts one of the three pieces. Any one leaves bit 4's C0I holding only gates, which rshunt pulls to 0 V.
+     - Pending: the fault entries on tile8_timeouts and tile8_errors.
+
+Points that the reviewer checked and found holding: the argument of row 16 itself, the runs along a rail clear of the next row's pins, of the neighbouring cells and of the tap via stacks, landings on the 0.42 um grid in mirrored rows, OpenROAD's access to the Metal2 carry pins, and the latch-up span. The span holds with no margin: hvd_sum (30 sites), hvd_carry (32), an hvd_cvalid of 8 sites and a channel of 9 sites make exactly 79 sites between the taps. One site more needs a third hv_tap.

@@ -149,3 +149,13 @@ def test_carry_runs_along_a_rail_stay_apart():
     centre = {net: (cell.pins[net][0][0] + cell.pins[net][0][2]) / 2 for net in ("C0O", "C0I", "C1I", "C1O")}
     c0, c1 = sorted((centre["C0O"], centre["C0I"])), sorted((centre["C1I"], centre["C1O"]))
     assert c1[0] - c0[1] >= table["Mn.a"] + table["Mn.b"] - 1e-9
+
+
+@pytest.mark.parametrize("name", sorted(SLICE_PINS))
+def test_slice_pins_hold_columns_of_their_own(name):
+    cell = build.generate(name)
+    columns = {}
+    for net in SLICE_PINS[name]:
+        for one in cell.pins[net]:
+            columns.setdefault(box_of(one).center().x, set()).add(net)
+    assert all(len(nets) == 1 for nets in columns.values()), columns

@@ -85,7 +85,13 @@ hvd_carry puts each rail's carry in and carry out on columns of their own:
 | C1I | 9.60 | C1S |
 | C1O | 14.88 | C1V |
 
-In each row the tiler runs Metal2 from the carry out pin to the outgoing edge of the row, along the shared rail to the carry in column, and from the rail to the carry in pin of the next row. The two runs along a rail (0.48 to 5.76 um and 9.60 to 14.88 um) do not overlap. No other pin of hvd_carry lies on these columns and no pin of a slice lies within 0.6 um of a rail, so the runs along the rails meet no other Metal2. The carry in and carry out tracks are dropped straight onto the same pins.
+In each row the tiler runs Metal2 from the carry out pin to the outgoing edge of the row, along the shared rail to the carry in column, and from the rail to the carry in pin of the next row. The two runs along a rail (0.48 to 5.76 um and 9.60 to 14.88 um) do not overlap. No other pin of hvd_carry lies on these columns and every slice pin lies on track 2 or higher, so a run along a rail stays at least 0.59 um from any other Metal2. The carry in and carry out tracks are dropped straight onto the same pins.
+
+A tile hands its carry on at its top edge on the carry in columns, where the tile above takes it. The carry out of bit 7 therefore turns along the rail between bit 7 and the first completion row, and the two carry in columns (5.76 and 9.60 um from hvd_carry's edge) run up through both completion rows to the tile's edge. These two columns, not the carry out columns, are kept free of Metal2 in the completion rows and in the carry entry rows of adder32_dyn.
+
+## Drops
+
+A drop from a Metal3 track to a pin at the same height is a Via2 on a Metal2 island over the pin's Via1. The island is 0.27 by 0.54 um, long in y, which meets Mn.d (0.144 um2), keeps Mn.b to an island on the next column and 0.245 um to a carry strap beside it. Two pins of different nets on adjacent tracks of one column would need islands closer than Mn.b, so a slice cell never places them so. The Metal1 channels of a cell stop short of the columns of its lowest pins (EVAL at 0.84 um and B at 1.26 um), because a landing there comes within M1.b of a channel that runs beneath it.
 
 ## Taps and supplies
 
