@@ -213,6 +213,17 @@ class RowCell:
             else:
                 self.shape("Metal1", x1 - half, min(y1, y2) - over, x1 + half, max(y1, y2) + over)
 
+    def low_channel(self, net, columns, landing):
+        """Low gap pads of one net joined on the lower channel under the nmos, with the pin on track 2 of one column."""
+        t, low = self.t, self.t.channel_low
+        for column in columns:
+            self.wire((self.column(column), t.gap_low), (self.column(column), low), flush=True)
+        self.wire((self.column(min(columns)), low), (self.column(max(columns)), low), flush=True)
+        x, y = self.landing(net, landing, 2)
+        # The landing is carried down to the channel at its own width, which leaves no notch above the channel.
+        across = t.via1 / 2 + self.rules["V1.c"]
+        self.shape("Metal1", x - across, low, x + across, y)
+
     def strap(self, row, net, column):
         return self.straps[row, net, self.column(column)]
 

@@ -10,7 +10,7 @@ def build():
     t = template()
     cell = RowCell("hvd_carry", 32)
     cell.frame()
-    low, high = t.channel_low, t.channel_high
+    high = t.channel_high
 
     # DEVICES
     cell.strip("n", 1, ["C0O", Gate("x0", OUT_N), "VSS"])
@@ -55,12 +55,7 @@ def build():
     cell.wire((cell.column(13), t.gap_mid), (cell.column(19), t.gap_mid))
 
     # INPUTS
-    for column in (6, 26):
-        cell.wire((cell.column(column), t.gap_low), (cell.column(column), low), flush=True)
-    cell.wire((cell.column(6), low), (cell.column(26), low), flush=True)
-    x, y = cell.landing("EVAL", 6, 2)
-    # The landing is carried down to the channel at its own width, which leaves no notch above the channel.
-    cell.shape("Metal1", x - t.via1 / 2 - cell.rules["V1.c"], low, x + t.via1 / 2 + cell.rules["V1.c"], y)
+    cell.low_channel("EVAL", (6, 26), 6)
     cell.wire((cell.column(10), t.gap_high), (cell.column(18), t.gap_high))
     cell.landing("A_N", 16, 7)
     cell.wire((cell.column(14), t.pmos_channel), (cell.column(22), t.pmos_channel))

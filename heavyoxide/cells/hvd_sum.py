@@ -10,7 +10,7 @@ def build():
     t = template()
     cell = RowCell("hvd_sum", 30)
     cell.frame()
-    low, high = t.channel_low, t.channel_high
+    high = t.channel_high
     upper = round(t.track_y("C1S") + t.metal1_pitch, 3)  # first Metal1 track above the carry-in pads
 
     # DEVICES
@@ -50,12 +50,7 @@ def build():
         cell.wire((cell.column(left), track), (cell.column(right), track), flush=True)
 
     # INPUTS
-    for column in (6, 28):
-        cell.wire((cell.column(column), t.gap_low), (cell.column(column), low), flush=True)
-    cell.wire((cell.column(6), low), (cell.column(28), low), flush=True)
-    x, y = cell.landing("EVAL", 6, 2)
-    # The landing is carried down to the channel at its own width, which leaves no notch above the channel.
-    cell.shape("Metal1", x - t.via1 / 2 - cell.rules["V1.c"], low, x + t.via1 / 2 + cell.rules["V1.c"], y)
+    cell.low_channel("EVAL", (6, 28), 6)
     cell.wire((cell.column(14), t.gap_high), (cell.column(20), t.gap_high))
     x, y = cell.landing("A", 20, 8)
     cell.wire((x, t.gap_high), (x, y))
