@@ -12,10 +12,10 @@ MB rb B f1 VSS sg13_hv_nmos W=1.4u L=0.45u
 MFOOT1 f1 EVAL VSS VSS sg13_hv_nmos W=1.4u L=0.45u
 MPRE0 x0 EVAL VDD VDD sg13_hv_pmos W=1.0u L=0.45u
 MKEEP0 x0 C0O VDD VDD sg13_hv_pmos W=0.3u L=0.58u
-MPOUT0 C0O x0 VDD VDD sg13_hv_pmos W=2.0u L=0.45u
-MNOUT0 C0O x0 VSS VSS sg13_hv_nmos W=1.0u L=0.45u
+MPOUT0 C0O x0 VDD VDD sg13_hv_pmos W=2.4u L=0.45u
+MNOUT0 C0O x0 VSS VSS sg13_hv_nmos W=0.6u L=0.45u
 MPRE1 x1 EVAL VDD VDD sg13_hv_pmos W=1.0u L=0.45u
 MKEEP1 x1 C1O VDD VDD sg13_hv_pmos W=0.3u L=0.58u
-MPOUT1 C1O x1 VDD VDD sg13_hv_pmos W=2.0u L=0.45u
-MNOUT1 C1O x1 VSS VSS sg13_hv_nmos W=1.0u L=0.45u
+MPOUT1 C1O x1 VDD VDD sg13_hv_pmos W=2.4u L=0.45u
+MNOUT1 C1O x1 VSS VSS sg13_hv_nmos W=0.6u L=0.45u
 .ENDS hvd_carry

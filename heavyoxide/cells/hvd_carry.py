@@ -2,7 +2,7 @@ from ..layout import Gate, RowCell
 from ..template import template
 
 STACK = 1.40
-OUT_N, OUT_P = 1.00, 2.00
+OUT_N, OUT_P = 0.60, 2.40
 PRECHARGE, KEEPER = 1.00, 0.30
 
 
@@ -71,6 +71,7 @@ def build():
         cell.pin2(net, column, y, t.track_y(track))
     cell.pin2("C0O", 1, t.track_y("C0V"))
     x, _, top = cell.strap("p", "C1O", 31)
-    cell.wire((x, top), (x, t.track_y("C1V")))
+    if top < t.track_y("C1V"):
+        cell.wire((x, top), (x, t.track_y("C1V")))
     cell.pin2("C1O", 31, t.track_y("C1V"))
     return cell
