@@ -2,7 +2,7 @@
 
 A self-timed dual-rail dynamic adder for the 3.3 V domain of IHP SG13G2, drawn only with the thick-oxide devices sg13_hv_nmos and sg13_hv_pmos. It is a library of row cells on the site hvSite, 8-bit tiles and a 32-bit macro built from them by abutment, with CDL, Verilog, LEF and Liberty views. It serves designs that need arithmetic at 3.3 V without level shifting into the 1.2 V core.
 
-The cells are generated with klayout.db from one rule table, which reads every rule value from the kit's own DRC rule file. The notes under doc/ describe the slice template (Slice template), the rules for the tiles and macros (Tiles and macro), the review of the plan (Design review) and the latest sign-off (Results).
+The cells are generated with klayout.db from one rule table, which reads every rule value from the kit's own DRC rule file. The notes under doc/ describe the slice template (Slice template), the cells (Cells), the rules for the tiles and macros (Tiles and macro), the review of the plan (Design review) and the latest sign-off (Results).
 
 ## Use
 
@@ -26,4 +26,5 @@ The library is signed off by the command `signoff`, which this project needs but
 | lef/ | LEF of each cell and of hvSite, written by heavyoxide/lef.py |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | tests/ | unit tests, test inputs written here (cases/), files taken from elsewhere (fixtures/) and planted faults (faults/) |
+| study/ | ngspice decks of the sizing study of the central cells, on the schematics and on the extracted cells |
 | doc/ | template, results and design review |

@@ -26,6 +26,87 @@ The dynamic node is x and the node between MIN and MFOOT is n1. The pull-down st
 
 The cell is 4.80 um wide (ten sites). From left to right the columns hold Y, the output gate, a supply contact, the keeper, x, EVAL, a supply contact, A and x again. Y runs on the high gate track from the output to the keeper's gate contact. x runs on the middle track from the output gate to the nmos drain of MIN, under the gate contacts of the keeper and EVAL and over that of A.
 
+## hvd_carry
+
+The dual-rail carry of one bit, after figure 12(b) of "Utilising Dynamic Logic for Low Power Consumption in Asynchronous Circuits", section 6. While EVAL is high each rail passes the carry in when A and B differ and A itself when they are equal. Both rails stay low until the carry in arrives unless the bit generates or kills. The two rails share one propagate node t, which the carry-in devices of both rails sit on and which the operands join to ground through a pass pair, so the propagate network is drawn once.
+
+| pin | direction | function | place |
+|---|---|---|---|
+| A, A_N | input | operand A and its complement, stable while EVAL is high | Metal1, under tracks A and A_N |
+| B, B_N | input | operand B and its complement, stable while EVAL is high | Metal1, under tracks B and B_N |
+| C0I, C1I | input | carry in, dual rail, both low until it arrives | Metal2, carry in columns |
+| EVAL | input | precharge when low, evaluate when high | Metal1, under track EVAL |
+| C0O | output | EVAL & (A_N & B_N \| (A ^ B) & C0I) | Metal2, carry out column |
+| C1O | output | EVAL & (A & B \| (A ^ B) & C1I) | Metal2, carry out column |
+| VDD, VSS | supply | 3.3 V | Metal1 rails |
+
+| device | role | W (um) | L (um) |
+|---|---|---|---|
+| MFOOT0, MFOOT1 | feet, gate EVAL | 1.40 | 0.45 |
+| MBN, MB | B_N from ra and B from rb to the feet | 1.40 | 0.45 |
+| MG0, MG1 | kill (A_N, x0 to ra) and generate (A, x1 to rb) | 1.40 | 0.45 |
+| MPA, MPAN | propagate pair, A from t to ra and A_N from t to rb | 1.40 | 0.45 |
+| MC0, MC1 | carry in, C0I from x0 to t and C1I from x1 to t | 1.40 | 0.45 |
+| MPRE0, MPRE1 | precharge of x0 and x1 | 1.00 | 0.45 |
+| MKEEP0, MKEEP1 | half keepers, gates C0O and C1O | 0.30 | 0.58 |
+| MPOUT0, MPOUT1 | output pmos | 2.40 | 0.45 |
+| MNOUT0, MNOUT1 | output nmos | 0.60 | 0.45 |
+
+The dynamic nodes are x0 and x1. The cell is 15.36 um wide (32 sites). The output stage of rail 0 (inverter, keeper, precharge) sits at the left end and that of rail 1 at the right end, mirrored. Between them the nmos row holds two stacks, from the left foot through ra, x0, t and the A device back to ra, and from rb through t, x1 and the generate device to rb and the right foot. The two ra columns and the two rb columns are joined on the upper channel under the stack, the two t columns on the middle gap track, the feet's EVAL on the lower channel. A_N runs on the high gap track and A in the pmos band over the stack, which holds no pmos. x0 and x1 reach their inverters on the middle track. Every stack contact column except the supply ones holds two contacts, which opens the two channels.
+
+The carry pins are Metal2 strips on the four carry columns of Slice template, section Carry columns (C0O at 0.48 um, C0I at 5.76 um, C1I at 9.60 um and C1O at 14.88 um). The carry in pins reach from their Via1 under the carry-in gates at 1.68 um up to tracks C0S and C1S, and the carry out pins sit on the output drains at tracks C0V and C1V.
+
+## hvd_sum
+
+The domino sum of one bit, after figure 12(a) of the same paper: the XOR of A and B raised by carry 0 and the XNOR raised by carry 1. The carry-in devices sit at the top of the stack, on the dynamic node, so a late carry meets a stack that has already discharged. The XOR and XNOR share their A pass devices and their B devices through the nodes ra and rb.
+
+| pin | direction | function | place |
+|---|---|---|---|
+| A, A_N, B, B_N | input | operands and complements, stable while EVAL is high | Metal1, under their tracks |
+| C0I, C1I | input | carry in, dual rail, both low until it arrives | Metal1, under tracks C0S and C1S |
+| EVAL | input | precharge when low, evaluate when high | Metal1, under track EVAL |
+| S | output | EVAL & ((A ^ B) & C0I \| ~(A ^ B) & C1I) | Metal1, under track S |
+| VDD, VSS | supply | 3.3 V | Metal1 rails |
+
+| device | role | W (um) | L (um) |
+|---|---|---|---|
+| MFOOT0, MFOOT1 | feet, gate EVAL | 1.40 | 0.45 |
+| MBN, MB | B_N from ra and B from rb to the feet | 1.40 | 0.45 |
+| MPA, MPAN | carry 0 branch, A from p to ra and A_N from p to rb | 1.40 | 0.45 |
+| MQA, MQAN | carry 1 branch, A from q to rb and A_N from q to ra | 1.40 | 0.45 |
+| MC0, MC1 | carry in, C0I from x to p and C1I from x to q | 1.40 | 0.45 |
+| MPRE | precharge of x | 1.00 | 0.45 |
+| MKEEP | half keeper, gate S | 0.30 | 0.58 |
+| MPOUT | output pmos | 2.00 | 0.45 |
+| MNOUT | output nmos | 1.00 | 0.45 |
+
+The dynamic node is x. The cell is 14.40 um wide (30 sites), with the output stage at the left end as in hvd_carry. The stack is drawn in three pieces, the left foot with MBN and MQAN, the carry branches with MPA, MC0, MC1 and MQA, and MPAN with MB and the right foot. ra and p are joined on the upper channel, q and rb on the middle gap track. x lies between the two branches, whose joins pass above and below it, so a Metal2 jumper on its own column (8.16 um) lifts it to the pmos band, where it runs to the output stage. The jumper is the only Metal2 of the cell and lies on no pin column. The carry-in gates carry their poly into the pmos band and are contacted there, at the heights of tracks C0S and C1S.
+
+## Sizing of the central cells
+
+Both cells use 1.40 um devices throughout the stack, the height of the nmos band. The weakest pull-down is four in series (carry in, pass device, B device, foot). The foot is as wide as the stack because it sinks the whole discharge of a rail. The precharge pmos is 1.00 um, and a narrower one saved almost nothing in evaluation while precharge grew. The keeper is the narrowest and longest single pmos that the template allows.
+
+The output inverter of hvd_carry is skewed towards the rising carry, 2.40 um pmos against 0.60 um nmos, which shortens every stage of the ripple. The price is a larger output glitch when charge is shared, because the inverter then switches higher, and a slower fall of the rails at precharge. hvd_sum keeps 2.00/1.00 because S leaves the macro and must also fall into the datasheet's load, which no bench has yet exercised.
+
+These figures come from the decks in study/ at commit 0a07cbf: sizing.sp on the schematics and extracted.sp on the netlists of `signoff extract`, each run once per corner after setting its three corner lines, and keeper.sp. The chain is six hvd_carry cells propagating (A = 1, B = 0), each rail loaded by the next bit, an hvd_sum carry input and 9 fF, with S at 20 fF. The charge-sharing cases are the worst of a pre-layout sweep over every ordered pair of the twelve input states, whose decks are not kept in the repository. The decks here run only those cases. For hvd_carry it is A = 1, B = 0 with no carry (t and ra discharge), then A = B = 1 with carry 0 (x0 meets t and ra), and the mirror case for x1. For hvd_sum it is the same sequence, in which x meets p and ra.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| carry 1 stage delay, extracted (ps) | 223 | 347 | 157 |
+| carry 0 stage delay, extracted (ps) | 183 | 288 | 128 |
+| sum delay, carry 0 to S, extracted (ps) | 243 | 382 | 170 |
+| slowest x precharge, EVAL falling to 90 % (ps) | 408 | 619 | 293 |
+| worst dynamic node droop, hvd_carry (% of VDD) | 38.8 | 38.7 | 37.7 |
+| worst carry output glitch (% of VDD) | 3.7 | 4.0 | 3.5 |
+| worst dynamic node droop, hvd_sum (% of VDD) | 31.0 | 30.6 | 30.5 |
+| worst S glitch (% of VDD) | 0.7 | 0.7 | 0.8 |
+| carry 1 and carry 0 stage, schematic (ps) | 218, 188 | 338, 295 | 154, 132 |
+| worst carry output glitch, schematic (% of VDD) | 4.8 | 5.6 | 4.2 |
+
+With the first output inverter (2.00/1.00) the schematic gave 382 and 332 ps per stage at ss and a 2.8 % glitch, so the skew buys about 11 % of every carry stage for less than 3 points of glitch. The charge_share row allows 10 %.
+
+The keeper carries a fifth of the weakest pull-down's current, not the tenth that the plan assumed (keeper.sp: 57 against 289 uA at tt, 31 against 161 uA at ss, 96 against 451 uA at ff). Most of the difference is the body effect on the upper devices of the thick-oxide stack. A stack of two keeper devices would halve the ratio, at the cost of hold margin against leakage. The choice waits for the keeper and charge-sharing benches, which print the ratio, the slowdown and the hold at 125 C, and it stands on signoff/pending until then.
+
 ## hv_tap
 
-The tap cell ties the NWell to VDD and the substrate to VSS and holds no device. It is 1.92 um wide, so its NWell tie lies NW.e1 inside the well at either end of a row. Each tie fills its band with a column of contacts strapped to its rail. The substrate tie has its own pSD, and no pSD lies over the NWell tie. One hv_tap stands at each end of every row.
+The tap cell ties the NWell to VDD and the substrate to VSS and holds no device. It is 1.92 um wide, so its NWell tie lies NW.e1 inside the well at either end of a row. Each tie fills its band with a column of contacts strapped to its rail. The substrate tie has its own pSD. pSD covers the upper half of the tap like any other cell, with a hole pSD.d1 wider than the NWell tie on every side. One hv_tap stands at each end of every row.
