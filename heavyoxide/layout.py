@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .rules import rules, snap_up
+from .rules import rules, snap_down, snap_up
 from .template import template
 
 NM = 1000
@@ -14,10 +14,6 @@ class LayoutError(Exception):
 
 def nm(value):
     return round(value * NM)
-
-
-def snap_down(value):
-    return -snap_up(-value)
 
 
 @dataclass
@@ -246,19 +242,24 @@ class RowCell:
         self.pin(net, x - across, y - along, x + across, y + along)
         return x, y
 
+    def via1(self, x, y):
+        """A Via1 with its Metal1 pad, V1.c on the sides and V1.c1 at the ends."""
+        t = self.t
+        across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
+        self.shape("Metal1", x - across, y - along, x + across, y + along)
+        self.shape("Via1", x - t.via1 / 2, y - t.via1 / 2, x + t.via1 / 2, y + t.via1 / 2)
+
     def pin2(self, net, column, via, *heights):
         """A Metal2 pin on a column, joined by one Via1 at height via to the Metal1 below.
 
         The pin holds a whole via point at via and at each of heights, and is at least Mn.d in area.
         """
         t, x = self.t, self.column(column)
-        across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
         half, end = self.rules["Mn.a"] / 2, t.via1 / 2 + self.rules["V1.c1"]
         bottom, top = min((via, *heights)) - end, max((via, *heights)) + end
         grow = max(0.0, self.rules["Mn.d"] / (2 * half) - (top - bottom)) / 2
         bottom, top = snap_down(bottom - grow), snap_up(top + grow)
-        self.shape("Metal1", x - across, via - along, x + across, via + along)
-        self.shape("Via1", x - t.via1 / 2, via - t.via1 / 2, x + t.via1 / 2, via + t.via1 / 2)
+        self.via1(x, via)
         self.shape("Metal2", x - half, bottom, x + half, top)
         self.shape("Metal2.pin", x - half, bottom, x + half, top)
         self.pins.setdefault(net, []).append((x - half, bottom, x + half, top))
@@ -268,11 +269,9 @@ class RowCell:
     def jumper(self, column, low, high):
         """A Metal2 strap on a column joining the Metal1 at two heights, over whatever Metal1 runs between."""
         t, x = self.t, self.column(column)
-        across, along = t.via1 / 2 + self.rules["V1.c"], t.via1 / 2 + self.rules["V1.c1"]
         half, end = self.rules["Mn.a"] / 2, t.via1 / 2 + self.rules["V1.c1"]
         for y in (low, high):
-            self.shape("Metal1", x - across, y - along, x + across, y + along)
-            self.shape("Via1", x - t.via1 / 2, y - t.via1 / 2, x + t.via1 / 2, y + t.via1 / 2)
+            self.via1(x, y)
         self.shape("Metal2", x - half, min(low, high) - end, x + half, max(low, high) + end)
 
     def check(self):

@@ -29,6 +29,11 @@ def snap_up(value, grid_nm=GRID_NM):
     return math.ceil(round(value * 1000, 6) / grid_nm) * grid_nm / 1000
 
 
+def snap_down(value, grid_nm=GRID_NM):
+    """The value in um, rounded down to the manufacturing grid."""
+    return -snap_up(-value, grid_nm)
+
+
 class Rules:
     """Values are read from the JSON that the kit's run_drc.py reads, in the same order of choice."""
 

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from heavyoxide import build
-from heavyoxide.rules import RuleError, Rules, rules, snap_up
+from heavyoxide.rules import RuleError, Rules, rules, snap_down, snap_up
 from heavyoxide.template import template
 
 
@@ -102,3 +102,9 @@ def test_snap_rounds_up_to_the_grid():
     assert snap_up(0.42) == 0.42
     assert snap_up(0.4201) == 0.425
     assert snap_up(0.4249) == 0.425
+
+
+def test_snapping_rounds_each_way_to_the_grid():
+    assert snap_up(0.121) == pytest.approx(0.125) and snap_down(0.124) == pytest.approx(0.12)
+    assert snap_up(0.125) == snap_down(0.125) == pytest.approx(0.125)
+    assert snap_down(-0.121) == pytest.approx(-0.125)

@@ -128,3 +128,9 @@ def test_bands_that_overrun_the_row_fail():
 def test_longer_hv_gate_wins():
     assert derive(Altered(Gat_a4=0.5)).gate_length == 0.5
     assert derive(Altered(Gat_a3=0.5)).gate_length == 0.5
+
+
+def test_unknown_track_fails():
+    assert template().track_y("C1V") == pytest.approx(12 * template().metal3_pitch)
+    with pytest.raises(RuleError, match="no track C2V"):
+        template().track_y("C2V")
