@@ -69,9 +69,7 @@ def build():
         x, y = cell.column(column), 4 * t.metal1_pitch
         cell.wire((x, t.gap_low), (x, y))
         cell.pin2(net, column, y, t.track_y(track))
+    # The output drains reach the carry out tracks, so the pins sit on them.
     cell.pin2("C0O", 1, t.track_y("C0V"))
-    x, _, top = cell.strap("p", "C1O", 31)
-    if top < t.track_y("C1V"):
-        cell.wire((x, top), (x, t.track_y("C1V")))
     cell.pin2("C1O", 31, t.track_y("C1V"))
     return cell
