@@ -220,6 +220,13 @@ class RowCell:
         across = t.via1 / 2 + self.rules["V1.c"]
         self.shape("Metal1", x - across, low, x + across, y)
 
+    def join(self, row, net, columns, track):
+        """Contact straps of one net joined on a horizontal track, each reached from its nearer end."""
+        for column in columns:
+            x, bottom, top = self.strap(row, net, column)
+            self.wire((x, top if track > top else bottom), (x, track), flush=True)
+        self.wire((self.column(min(columns)), track), (self.column(max(columns)), track), flush=True)
+
     def strap(self, row, net, column):
         return self.straps[row, net, self.column(column)]
 

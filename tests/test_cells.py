@@ -111,29 +111,17 @@ def test_rails_span_the_cell(cell):
         assert rail.bbox().left <= 0 and rail.bbox().right >= width
 
 
-def test_keeper_has_one_gate_contact():
-    cell = build.generate("hvd_pch")
-    t = template()
-    keeper_x = nm(4 * t.site_width)
-    poly = region(cell, "GatPoly").merged()
-    keeper = [piece for piece in poly.each() if piece.bbox().center().x == keeper_x and piece.bbox().width() == nm(t.keeper_length)]
-    assert len(keeper) == 1
-    contacts = region(cell, "Cont").interacting(db.Region(keeper[0]))
-    assert contacts.count() == 1
+@pytest.mark.parametrize("name, count", [("hvd_pch", 1), ("hvd_carry", 2), ("hvd_sum", 1)])
+def test_every_keeper_has_one_gate_contact(name, count):
+    cell, t = build.generate(name), template()
+    keepers = [piece for piece in region(cell, "GatPoly").merged().each() if piece.bbox().width() == nm(t.keeper_length)]
+    assert len(keepers) == count
+    for keeper in keepers:
+        assert region(cell, "Cont").interacting(db.Region(keeper)).count() == 1
 
 
 def test_dynamic_node_is_no_pin():
     assert set(build.generate("hvd_pch").pins) == {"A", "EVAL", "Y", "VDD", "VSS"}
-
-
-def test_every_keeper_of_the_central_cells_has_one_gate_contact():
-    t = template()
-    for name in ("hvd_carry", "hvd_sum"):
-        cell = build.generate(name)
-        keepers = [piece for piece in region(cell, "GatPoly").merged().each() if piece.bbox().width() == nm(t.keeper_length)]
-        assert len(keepers) == (2 if name == "hvd_carry" else 1), name
-        for keeper in keepers:
-            assert region(cell, "Cont").interacting(db.Region(keeper)).count() == 1, name
 
 
 def test_doc_gives_the_carry_columns(root):

@@ -44,15 +44,8 @@ def build():
 
     # STACK NODES
     # ra and rb run under the stack on the upper channel, t over it on the middle track.
-    for net, left, right in (("ra", 9, 15), ("rb", 17, 23)):
-        for column in (left, right):
-            x, bottom, _ = cell.strap("n", net, column)
-            cell.wire((x, bottom), (x, high), flush=True)
-        cell.wire((cell.column(left), high), (cell.column(right), high), flush=True)
-    for column in (13, 19):
-        x, _, top = cell.strap("n", "t", column)
-        cell.wire((x, top), (x, t.gap_mid))
-    cell.wire((cell.column(13), t.gap_mid), (cell.column(19), t.gap_mid))
+    for net, columns, track in (("ra", (9, 15), high), ("rb", (17, 23), high), ("t", (13, 19), t.gap_mid)):
+        cell.join("n", net, columns, track)
 
     # INPUTS
     cell.low_channel("EVAL", (6, 26), 6)

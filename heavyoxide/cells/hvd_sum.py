@@ -38,16 +38,13 @@ def build():
     cell.wire((x_p, p_bottom), (x_p, t.gap_mid))
     cell.wire((cell.column(2), t.gap_mid), (cell.column(8), t.gap_mid), (cell.column(8), t.pmos_channel),
               (cell.column(17), t.pmos_channel), flush=True)
-    x_n, bottom, top = cell.strap("n", "x", 17)
+    _, bottom, top = cell.strap("n", "x", 17)
     cell.jumper(17, round((bottom + top) / 2, 3), t.pmos_channel)
 
     # STACK NODES
-    for net, left, right, track in (("ra", 9, 13, high), ("p", 15, 23, high), ("q", 11, 19, t.gap_mid),
-                                    ("rb", 21, 25, t.gap_mid)):
-        for column in (left, right):
-            x, bottom, top = cell.strap("n", net, column)
-            cell.wire((x, top if track > top else bottom), (x, track), flush=True)
-        cell.wire((cell.column(left), track), (cell.column(right), track), flush=True)
+    for net, columns, track in (("ra", (9, 13), high), ("p", (15, 23), high), ("q", (11, 19), t.gap_mid),
+                                ("rb", (21, 25), t.gap_mid)):
+        cell.join("n", net, columns, track)
 
     # INPUTS
     cell.low_channel("EVAL", (6, 28), 6)

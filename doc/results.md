@@ -1,6 +1,6 @@
 # Results
 
-These are the results of CI runs of commit 73714c7 on a clean clone with an empty HOME, on an 8-core machine and again restricted to two of its cores with taskset. Later commits of the same issue changed no drawn shape, which a comparison of every GDS before and after showed.
+These are the results of CI runs of commit 73714c7 on a clean clone with an empty HOME, on an 8-core machine and again restricted to two of its cores with taskset. One later commit of the same issue shortened the Metal1 ends of the two t joins in hvd_carry by 0.05 um. signoff run passed whole again on it with the same verdict and all three faults caught, and hvd_carry's wiring fell from 14.34 to 14.31 fF. No other later commit changed a drawn shape, which a comparison of every GDS before and after showed.
 
 ## Sign-off
 
