@@ -12,9 +12,9 @@ module hvd_and4_domino (A, B, C, D, EVAL, Y);
   // SPECIFY, written by heavyoxide/verilog.py from lib/heavyoxide_tt.lib
   specify
     (A => Y) = 0.308;
-    (B => Y) = 0.323;
-    (C => Y) = 0.332;
-    (D => Y) = 0.336;
-    (EVAL => Y) = (0.343, 0.402);
+    (B => Y) = 0.324;
+    (C => Y) = 0.333;
+    (D => Y) = 0.338;
+    (EVAL => Y) = (0.344, 0.402);
   endspecify
 endmodule

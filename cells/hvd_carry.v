@@ -39,9 +39,9 @@ module hvd_carry (A, A_N, B, B_N, C0I, C1I, EVAL, C0O, C1O);
     $setup(negedge B_N, posedge EVAL, 0.031);
     $nochange(posedge EVAL, posedge B_N, 0.031, -0.092);
     $nochange(posedge EVAL, negedge B_N, 0.031, -0.092);
-    (C0I => C0O) = 0.298;
-    (EVAL => C0O) = (0.336, 0.570);
-    (C1I => C1O) = 0.297;
-    (EVAL => C1O) = (0.335, 0.569);
+    (C0I => C0O) = 0.299;
+    (EVAL => C0O) = (0.339, 0.570);
+    (C1I => C1O) = 0.299;
+    (EVAL => C1O) = (0.338, 0.569);
   endspecify
 endmodule

@@ -24,7 +24,7 @@ module hvd_celem_a (A, B, Z);
 
   // SPECIFY, written by heavyoxide/verilog.py from lib/heavyoxide_tt.lib
   specify
-    (A => Z) = (0.246, 0.271);
+    (A => Z) = (0.247, 0.271);
     (B => Z) = 0.234;
   endspecify
 endmodule

@@ -8,7 +8,7 @@ module hvd_cvalid (C0, C1, V);
 
   // SPECIFY, written by heavyoxide/verilog.py from lib/heavyoxide_tt.lib
   specify
-    (C0 => V) = (0.253, 0.313);
+    (C0 => V) = (0.253, 0.312);
     (C1 => V) = (0.234, 0.327);
   endspecify
 endmodule

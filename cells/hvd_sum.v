@@ -39,6 +39,6 @@ module hvd_sum (A, A_N, B, B_N, C0I, C1I, EVAL, S);
     $nochange(posedge EVAL, negedge B_N, 0.020, -0.146);
     (C0I => S) = 0.283;
     (C1I => S) = 0.282;
-    (EVAL => S) = (0.333, 0.440);
+    (EVAL => S) = (0.335, 0.440);
   endspecify
 endmodule

@@ -6,7 +6,6 @@ hvd_and4_domino before layout: charge sharing of x and the delay to Y, on the sc
 .lib cornerMOShv.lib mos_ss
 .param vdd=3.0
 .temp 125
-.option rshunt=1e12
 
 * the devices of cells/hvd_and4_domino.cdl
 .subckt hvd_and4_domino A B C D EVAL Y VDD VSS

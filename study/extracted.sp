@@ -7,7 +7,6 @@ Central cells after extraction: carry chain, sum, precharge and charge sharing
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3
 .temp 25
-.option rshunt=1e12
 
 
 .include ../build/extracted/hvd_carry.spice

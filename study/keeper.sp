@@ -6,7 +6,6 @@ Keeper against the weakest pull-down of the central cells
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3
 .temp 25
-.option rshunt=1e12
 
 VDD vdd 0 {vdd}
 

@@ -6,7 +6,6 @@ Central cells before layout: carry chain, sum, precharge and charge sharing
 .lib cornerMOShv.lib mos_tt
 .param vdd=3.3
 .temp 25
-.option rshunt=1e12
 
 * OUTPUT INVERTER
 * of hvd_carry; 2.4/0.6 is drawn, 2.0/1.0 was the first size

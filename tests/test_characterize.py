@@ -347,24 +347,43 @@ def test_largest_constraint_of_the_side_states(monkeypatch, reverse):
     assert result.constraint == late and result.table.at(0.25, 0.25) == 0.12
 
 
-@pytest.mark.parametrize("charges, expected", [
-    ({"q0": 2, "q1": 5, "q2": 3, "q3": 4}, (3, 5)),
-    ({"q0": 3, "q1": 4, "q2": 2, "q3": 5}, (3, 5))])
-def test_capacitance_takes_the_largest_charge(charges, expected):
-    pch = job()
+def charge_simulator(pch, charges, discharged_charges):
+    """A stand-in for Job.simulate whose input current carries the given charge in fC, by transient name."""
     span = pch.ramp(sweep.SLEWS[1]) + 1.5 * NS
+    starts = []
 
-    def simulate(transients, tag, options=None):
+    def simulate(transients, tag, options=None, initial=None):
+        starts.append(initial)
+        table = discharged_charges if initial else charges
         waves = {}
         for transient in transients:
             rising = transient.inputs["EVAL"][-1][1] > 0
-            current = (-1 if rising else 1) * charges[transient.name] * 1e-15 * VDD / span
+            current = (-1 if rising else 1) * table[transient.name] * 1e-15 * VDD / span
             waves[transient.name] = Wave(["IEVAL"], [[0.0, current], [transient.stop, current]])
         return waves
 
-    pch.simulate = simulate
+    return simulate, starts
+
+
+@pytest.mark.parametrize("charges, expected", [
+    ({"q0": 2, "q1": 5, "q2": 3, "q3": 4}, (3, 5)),
+    ({"q0": 3, "q1": 4, "q2": 2, "q3": 5}, (3, 5))])
+def test_capacitance_takes_the_largest_charge(charges, expected, monkeypatch):
+    pch = job()
+    monkeypatch.setattr(sweep, "inner_nets", lambda netlist: ["n1", "x"])
+    pch.simulate, starts = charge_simulator(pch, charges, {name: 1 for name in charges})
     rise, fall = pch.capacitance("EVAL")
     assert (rise, fall) == pytest.approx((expected[0] * 1e-3, expected[1] * 1e-3))
+    assert starts == [None, {"n1": 0.0, "x": 0.0}]
+
+
+@pytest.mark.parametrize("discharged_larger", [False, True])
+def test_capacitance_takes_the_larger_start_in_either_order(discharged_larger, monkeypatch):
+    pch = job()
+    monkeypatch.setattr(sweep, "inner_nets", lambda netlist: ["x"])
+    small, large = {name: 2 for name in ("q0", "q1", "q2", "q3")}, {name: 4 for name in ("q0", "q1", "q2", "q3")}
+    pch.simulate, _ = charge_simulator(pch, small if discharged_larger else large, large if discharged_larger else small)
+    assert pch.capacitance("EVAL") == pytest.approx((4e-3, 4e-3))
 
 
 @pytest.mark.parametrize("count, picks", [(5, [0, 1, 2, 3, 4]), (8, list(range(8))), (9, [0, 1, 2, 3, 5, 6, 7, 8]),
@@ -390,6 +409,44 @@ def test_deck_text():
     assert "alter cy = 2.5e-14" in lines
     assert "wrdata p0.txt v(a) v(eval) v(y) i(vvdd) i(va) i(veval)" in lines
     assert deck.names() == JOB_NAMES
+
+
+def test_deck_holds_inner_nets_through_the_operating_point():
+    deck = pch_deck("hvd_pch.spice")
+    deck.initial = {"x": 0.0, "N1": 0.0}
+    lines = deck.text().splitlines()
+    at = lines.index("xdut a eval y vdd vss hvd_pch")
+    assert lines[at + 1:at + 3] == [".ic v(xdut.n1)=0", ".ic v(xdut.x)=0"]
+    assert not any(line.startswith(".ic") for line in pch_deck("hvd_pch.spice").text().splitlines())
+
+
+EXTRACTED = """* hvd_pch, extracted
+.subckt hvd_pch A EVAL Y VDD VSS
+X0 x EVAL VDD VDD sg13_hv_pmos ad=0.2p w=1u l=0.45u
+X1 n1 EVAL VSS VSS sg13_hv_nmos w=1u l=0.45u
+X2 x A n1 VSS sg13_hv_nmos w=1u l=0.45u
+Cw0 x Y 1e-16
+Cw1 Y 0 1e-16
+.ends hvd_pch
+"""
+
+
+def test_inner_nets_are_the_nets_that_are_no_port(tmp_path):
+    netlist = tmp_path / "hvd_pch.spice"
+    netlist.write_text(EXTRACTED)
+    assert spice.inner_nets(netlist) == ["n1", "x"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no netlist"),
+    (EXTRACTED.replace(".subckt hvd_pch A EVAL Y VDD VSS\n", ""), "no .subckt"),
+    (EXTRACTED.replace("X2 x A n1 VSS", "X2 x A VSS"), "not a four-terminal device")])
+def test_inner_nets_of_a_missing_or_garbled_netlist_fail(tmp_path, text, message):
+    netlist = tmp_path / "hvd_pch.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.inner_nets(netlist)
 
 
 def fake_ngspice(monkeypatch, returncode=0, log="", files=None):

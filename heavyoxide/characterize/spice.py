@@ -47,6 +47,7 @@ class Deck:
     netlist: Path
     transients: list = field(default_factory=list)
     options: str = OPTIONS
+    initial: dict = field(default_factory=dict)       # inner net: volts held through the operating point
 
     def inputs(self):
         names = []
@@ -71,10 +72,11 @@ class Deck:
         corner, vectors = self.corner, " ".join(self.vectors())
         lines = [f"* {self.cell} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
                  f".lib cornerMOShv.lib mos_{corner.process}",
-                 ".option seed=1 rshunt=1e12",
+                 ".option seed=1",
                  f".temp {corner.temp:g}",
                  f'.include "{self.netlist}"',
                  f"xdut {' '.join(p.lower() for p in self.ports)} {self.cell}",
+                 *(f".ic v(xdut.{net.lower()})={volts:g}" for net, volts in sorted(self.initial.items())),
                  f"vvdd vdd 0 {corner.vdd:g}",
                  "vvss vss 0 0"]
         lines += [f"v{n.lower()} {n.lower()} 0 pwl(0 0 1 0)" for n in self.inputs()]
@@ -92,6 +94,31 @@ class Deck:
             lines.append("destroy all")
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+
+def inner_nets(netlist):
+    """Nets of a flat cell netlist that are not its ports: every net of its devices and capacitors."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpiceError(f"no netlist {path}")
+    ports, nets = None, set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = words[2:]
+        elif head[0] in "xm":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+            if len(terminals) != 4:
+                raise SpiceError(f"{path}: {words[0]} is not a four-terminal device")
+            nets.update(terminals)
+        elif head[0] in "cr":
+            nets.update(words[1:3])
+    if ports is None:
+        raise SpiceError(f"{path}: no .subckt line")
+    return sorted(nets - set(ports) - {"0"})
 
 
 def spiceinit(folder):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from . import measure
 from .cells import Arc, Constraint
 from .measure import MeasureError
-from .spice import OPTIONS, SEARCH_OPTIONS, Deck, Transient, run
+from .spice import OPTIONS, SEARCH_OPTIONS, Deck, Transient, inner_nets, run
 
 NS, PF = 1e-9, 1e-12
 SLEWS = [0.03, 0.1, 0.25, 0.6, 1.5]              # ns, 20 % to 80 %
@@ -89,9 +89,9 @@ class Job:
         edge = (1.0 + PREFIX_STEP * len(prefix)) * NS
         return start, events, edge
 
-    def simulate(self, transients, tag, options=OPTIONS):
+    def simulate(self, transients, tag, options=OPTIONS, initial=None):
         self.decks += 1
-        deck = Deck(self.cell.name, self.ports, self.corner, self.netlist, transients, options)
+        deck = Deck(self.cell.name, self.ports, self.corner, self.netlist, transients, options, initial or {})
         started = time.monotonic()
         waves = run(deck, self.folder / f"{tag}{self.decks}")
         self.seconds += time.monotonic() - started
@@ -295,10 +295,14 @@ class Job:
 
     # CAPACITANCE AND LEAKAGE
     def capacitance(self, pin):
-        """Largest rising and falling charge over swing of one input, over up to eight legal side states, in pF.
+        """Largest rising and falling charge over swing of one input, over up to eight legal side states and
+        two starts, in pF.
 
         The pin switches alone, so the partner of a pair stays where it was and does not double the
-        coupling between the two.
+        coupling between the two. The first start is the operating point, where a stack node that no
+        device reaches rests where leakage holds it. The second holds every inner net at 0 V through the
+        operating point, as evaluates that discharged the stacks leave them. At ff and -40 C the first
+        alone gave half the capacitance of B in hvd_carry.
         """
         cell, vdd = self.cell, self.corner.vdd
         partner = cell.partner(pin)
@@ -324,12 +328,13 @@ class Job:
                 name = f"q{len(transients)}"
                 transients.append(Transient(name, self.waveforms(start, events), loads, stop))
                 plans.append((name, edge, edge_time))
-        waves = self.simulate(transients, "cap")
+        discharged = {net: 0.0 for net in inner_nets(self.netlist)}
         found = {"rise": [], "fall": []}
-        for name, edge, edge_time in plans:
-            wave = waves[name]
-            charge = measure.integral(wave.time, wave[f"I{pin}"], edge_time, wave.time[-1])
-            found[edge].append((-charge if edge == "rise" else charge) / vdd / PF)
+        for waves in (self.simulate(transients, "cap"), self.simulate(transients, "cap", initial=discharged)):
+            for name, edge, edge_time in plans:
+                wave = waves[name]
+                charge = measure.integral(wave.time, wave[f"I{pin}"], edge_time, wave.time[-1])
+                found[edge].append((-charge if edge == "rise" else charge) / vdd / PF)
         if not found["rise"] or not found["fall"]:
             raise SweepError(f"{cell.name} {pin}: no legal state switches it both ways")
         return max(found["rise"]), max(found["fall"])

@@ -6,7 +6,6 @@ hvd_carry without its keepers at tt: x1 shares its charge with t and rb, against
 * CORNER
 .lib cornerMOShv.lib mos_tt
 .temp 25
-.option rshunt=1e12
 
 .include hvd_carry_open.cdl
 

@@ -5,7 +5,6 @@ hvd_pch at tt: setup and hold of A rising, 0.25 ns slews, 25 fF load
 * CORNER
 .lib cornerMOShv.lib mos_tt
 .temp 25
-.option rshunt=1e12
 .option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16
 
 .include hvd_pch.cdl

@@ -7,7 +7,6 @@ hvd_pch at tt: evaluation of x with and without its keeper, and the currents tha
 * CORNER
 .lib cornerMOShv.lib mos_tt
 .temp 25
-.option rshunt=1e12
 
 .include hvd_pch_open.cdl
 .include hvd_pch_bare.cdl

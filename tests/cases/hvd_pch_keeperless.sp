@@ -5,7 +5,6 @@ hvd_pch without its keeper at tt and 125 C: capacitance, droop and leakage of th
 * CORNER
 .lib cornerMOShv.lib mos_tt
 .temp 125
-.option rshunt=1e12
 
 .include hvd_pch_open.cdl
 

@@ -5,7 +5,6 @@ hvd_pch at tt: EVAL to Y with A high, 0.25 ns input slew, 25 fF load
 * CORNER
 .lib cornerMOShv.lib mos_tt
 .temp 25
-.option rshunt=1e12
 .option method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16
 
 .include hvd_pch.cdl
