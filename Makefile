@@ -1,8 +1,8 @@
 PYTHON ?= python3
 DESIGN ?= hv_demo
-.PHONY: all views gds lef lib verilog benches flow update test signoff clean
+.PHONY: all views gds lef diffusion lib verilog benches flow update test signoff clean
 
-all: views lib verilog benches flow signoff
+all: views diffusion lib verilog benches flow signoff
 
 views: gds lef
 
@@ -11,6 +11,10 @@ gds:
 
 lef: gds
 	$(PYTHON) -m heavyoxide.lef
+
+# Diffusion islands and contact columns, which no check of signoff counts
+diffusion: gds
+	$(PYTHON) -m heavyoxide.diffusion
 
 lib: views
 	$(PYTHON) -m heavyoxide.characterize

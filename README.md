@@ -9,6 +9,7 @@ The cells are generated with klayout.db from one rule table, which reads every r
 On a fresh machine with the kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`:
 
     make            # builds every cell from source into build/, characterises it, routes hv_demo and ends with signoff run signoff/hvlib.toml
+    make diffusion  # every diffusion island of the built cells holds a gate or a contact, every contact column is whole
     make flow       # the routed block alone (after the cells and Liberty): build/flow/hv_demo/
     make test       # the project's own tests
     make update     # copies the built LEF, Liberty, Verilog models and bench decks over the committed ones
@@ -23,7 +24,7 @@ The library is signed off by the command `signoff`, which this project needs but
 
 | folder | contents |
 |---|---|
-| heavyoxide/ | rule table, slice template, drawing library, LEF, Liberty and specify writers, one generator per cell, the characteriser (characterize/), the tap check of a placed block (taps.py), the runner of a flow design's bench (demo.py) and the writer and reader of the keeper and share decks (benches.py) |
+| heavyoxide/ | rule table, slice template, drawing library, LEF, Liberty and specify writers, one generator per cell, the characteriser (characterize/), the tap check of a placed block (taps.py), the check of diffusion islands and contact columns of the built cells (diffusion.py), the runner of a flow design's bench (demo.py) and the writer and reader of the keeper and share decks (benches.py) |
 | cells/ | hand-written CDL and Verilog model of each cell, the model's specify block written by heavyoxide/verilog.py |
 | lef/ | LEF of each cell and of hvSite, written by heavyoxide/lef.py |
 | lib/ | Liberty at tt, ss and ff, written by the characteriser |
