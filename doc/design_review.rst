@@ -38,8 +38,8 @@ First review of the plan
    * - 5
      - After the C0 strap is cut, C0I of bit 4 drives only gates. ngspice leaves it at 0.3 to 0.8 V, near the hv threshold, and a weak keeper at ff and 125 C can then give a slow or false C0 instead of a time-out.
      - minor
-     - rshunt=1e12 in every simulation, so a floating net rests at 0 V. The same fault has a second entry on tile8_errors.
-     - rshunt is set in the spice options of the signoff configuration. Pending: the two fault entries, with the tiler.
+     - rshunt=1e12 in the tile deck that cuts the net, so the cut net rests at 0 V. It was first set in every simulation, which row 44 undid. The same fault has a second entry on tile8_errors.
+     - Pending: the two fault entries and the tile deck, with the tiler.
    * - 6
      - The block LEF was to carry pins on Metal2 and Metal3 and OBS elsewhere, so VDD and VSS, which exist only as Metal1 rails, had no pin.
      - minor
@@ -290,7 +290,7 @@ The two benches were built as the plan and the issue describe them, so no plan r
      - One keeper device stays, at a fifth of the pull-down. The keeper bench shows no need of a weaker one.
      - The share bench at ss (9.16 % with one device).
    * - 37
-     - The keeper contact fault leaves the keeper gate floating. rshunt holds the gate at 0 V, so the keeper is always on and holds x, and the net names of a cell that fails lvs are lost. keeper_hold cannot see this fault.
+     - The keeper contact fault leaves the keeper gate floating. With rshunt the gate rested at 0 V, so the keeper was always on and held x. Without it ngspice finds no operating point and its transient start leaves the gate at 2.6 to 3.2 V, where the keeper still holds x. The net names of a cell that fails lvs are lost as well. keeper_hold cannot see this fault.
      - minor
      - A second keeper fault removes the keeper from layout and schematic alike, and keeper_hold catches it at ff. The hold entry of the contact fault stays as a listed miss.
      - signoff faults (keeper_removed), and signoff/pending (keeper_contact_hold).
@@ -339,3 +339,34 @@ A later review of the plan, before the tiles, found these five cases. They are c
      - minor
      - A stacked nmos keeper on the p-node, and a keeper ratio and slowdown printed for every dynamic cell.
      - The share bench prints the largest keeper ratio and slowdown of the drawn dynamic cells, with a hand check of the slowdown from the currents of hvd_pch. Pending: hvd_and8_nora and its p-node are not drawn yet.
+
+Leakage and the shunt
+---------------------
+
+A measurement of the Liberty against the devices, after the completion cells began to land, found one more fault of the plan (finding 13 of the shared design review). It was repaired before any further cell was characterised. The same review drew random layout faults on copies of the drawn cells, and two kinds passed every check (rows 45 and 46).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - hvd_cvalid extracted, tt, 25 C, with rshunt=1e12 in every simulation: leakage 186, 153 and 154 pW in the states (C0, C1) = (0, 0), (1, 0) and (1, 1), against 1.19, 0.64 and 0.70 pW without it. The Liberty gave 190 pW for the cell and signoff's leakage check agreed, because it simulated with the same shunt. At 125 C the shunt also pulls the predischarged p-node of hvd_and8_nora towards ground, against the direction of its failure.
+     - serious
+     - No simulation sets rshunt: not the signoff configuration, the characteriser, the bench decks, the hand decks or the study decks. Every cell was characterised again. Input capacitance takes the larger of two starts, because without the shunt a stack node that no device reaches starts where leakage holds it, which at ff and -40 C halved the capacitance of B in hvd_carry.
+     - The test of the leakage of hvd_cvalid with both inputs low against the off currents of MN0, MN1 and MPOUT (1.19 pW, within a factor of 2), which fails on the 186 pW of the shunted Liberty, and signoff's arcs check of leakage at every corner.
+   * - 45
+     - Deleting one contact of a column of two or more (hvd_celem_a at (4.32, 1.65), hvd_carry at (9.12, 1.31) and (14.88, 3.57)) passed every check, because no check counts contacts, so a column could lose its redundancy unseen.
+     - minor
+     - The diffusion check (make diffusion) looks at every contact column of the built cells: contacts on the contact pitch, the first contact_inset from the gate gap, and as many as fit, or two on a stack whose column is capped. A column that fits three and loses its contact at the rail side still reads as a capped stack, which is a listed miss.
+     - tests/test_diffusion.py, with the three deletions on copies of the built cells. Pending: heavyoxide:check:contact_columns for the listed miss.
+   * - 46
+     - A copy of the Activ piece of hvd_pch at (2.25, 0.42) to (2.655, 1.82), shifted 0.48 um left, leaves a diffusion island with no gate and no contact, which passed every check.
+     - minor
+     - The diffusion check (make diffusion) requires every diffusion island of the built cells to hold a gate or a contact.
+     - tests/test_diffusion.py, with that copy on a copy of the built hvd_pch.
+

@@ -1,6 +1,6 @@
 # Characterisation
 
-The Liberty files lib/heavyoxide_tt.lib, lib/heavyoxide_ss.lib and lib/heavyoxide_ff.lib are written by `heavyoxide/characterize/` (`make lib`). It runs `signoff extract` and simulates the netlists it writes (build/extracted/CELL.spice) with the kit's cornerMOShv models at the corners of the locked limits file, with `rshunt=1e12` as every other simulation of the project. Each table, search or measurement is one task with its own folder under build/characterize/CORNER/CELL/. A task runs its transients in one single-threaded ngspice process per deck (the kit's .spiceinit with `num_threads=1`), and the tasks are spread over one worker per core. The Verilog models in cells/ carry a specify block that `heavyoxide/verilog.py` writes from the tt file (`make verilog`). `make update` copies the built Liberty, models and LEF over the committed ones, and signoff's rebuilt check holds the two equal.
+The Liberty files lib/heavyoxide_tt.lib, lib/heavyoxide_ss.lib and lib/heavyoxide_ff.lib are written by `heavyoxide/characterize/` (`make lib`). It runs `signoff extract` and simulates the netlists it writes (build/extracted/CELL.spice) with the kit's cornerMOShv models at the corners of the locked limits file. No simulation of the project sets `rshunt`. A shunt of 1 TOhm from every node draws 3.3 pA at each high node, about a hundred times the off current of a 1 um sg13_hv_nmos at 25 C, and it once made every leakage figure of the Liberty a shunt current (Design review, row 44). Each table, search or measurement is one task with its own folder under build/characterize/CORNER/CELL/. A task runs its transients in one single-threaded ngspice process per deck (the kit's .spiceinit with `num_threads=1`), and the tasks are spread over one worker per core. The Verilog models in cells/ carry a specify block that `heavyoxide/verilog.py` writes from the tt file (`make verilog`). `make update` copies the built Liberty, models and LEF over the committed ones, and signoff's rebuilt check holds the two equal.
 
 ## Conventions
 
@@ -10,7 +10,7 @@ The Liberty files lib/heavyoxide_tt.lib, lib/heavyoxide_ss.lib and lib/heavyoxid
 | slew | 20 % to 80 % of the output swing |
 | input waveform | a straight ramp, 0 to 100 % in slew / 0.6 |
 | energy | charge from VDD over the edge times VDD, less the leakage of the final state over the same window, less C_load VDD^2 on a rising output |
-| capacitance | charge from the pin's source over the swing, the pin switching alone, largest over up to eight side states |
+| capacitance | charge from the pin's source over the swing, the pin switching alone, largest over up to eight side states and two starts |
 | leakage | power of every source after 50 us in the state, three states per cell, cell_leakage_power their mean |
 
 Units are ns, pF, V, pW for leakage and pJ for internal energy.
@@ -34,6 +34,12 @@ The dynamic cells get arcs from EVAL (rising evaluation, falling precharge) and 
 
 Each output pin carries max_capacitance, the largest load of its tables (200 fF), and the library carries default_max_transition, the largest input slew (1.5 ns), so a flow holds every net to the range that was characterised.
 
+## Capacitance and leakage
+
+A stack node that no device reaches in a given state has no DC path, so the operating point leaves it where the leakage of its neighbours holds it. For the delay tables this is the state after a long precharge. For input capacitance it is not the worst case, because a node near VDD keeps the channel of the device beside it from forming. At ff and -40 C the capacitance of B rising in hvd_carry came out at 1.32 fF from the operating point alone, against 2.63 fF with the stack discharged. Each capacitance is therefore simulated from two starts and the larger is kept. The first is the operating point. The second holds every inner net of the extracted netlist at 0 V through the operating point (`.ic`), as evaluates that discharged the stacks leave them, and the dynamic nodes are precharged again before the pin switches.
+
+Leakage is the power drawn from every source at the end of a 50 us hold in each of three states per cell, and cell_leakage_power is their mean. It is the leakage of the devices alone, about 1 pW per cell at tt, some 100 to 400 pW at ss and 125 C, and 0.2 to 10 pW at ff and -40 C (Results).
+
 ## Setup and hold
 
 The operands of a footed cell must be stable while EVAL is high. Liberty gives this as setup of A, A_N, B and B_N (and A of hvd_pch) to EVAL rising and hold from EVAL falling, in 3 by 3 tables of EVAL slew and data slew (0.05, 0.25 and 1.0 ns). The two pins of a pair switch together, so A rising and A_N falling are one search, which fills the rise table of A and the fall table of A_N.
@@ -54,4 +60,6 @@ One run of all four cells at the three corners is 174 tasks and about 11,000 tra
 
 ## Cross-check
 
-Two tests compare the Liberty of hvd_pch at tt with decks written by hand, which simulate the schematic with ngspice's own measurements at 0.25 ns of slew and 25 fF (tests/cases/). The first gives the EVAL to Y delays of both edges and the energy of a rise and a fall, within 25 %, because the schematic has no wiring capacitance. The second sweeps A in 5 ps steps against EVAL and finds the setup of A rising and its hold from EVAL falling, within 12 ps. Both bands catch a factor of 2 and a swap of the rising and falling figures, which differ by more than the band.
+Three tests compare the Liberty with decks written by hand (tests/cases/). Two of them simulate the schematic of hvd_pch at tt with ngspice's own measurements at 0.25 ns of slew and 25 fF. The first gives the EVAL to Y delays of both edges and the energy of a rise and a fall, within 25 %, because the schematic has no wiring capacitance. The second sweeps A in 5 ps steps against EVAL and finds the setup of A rising and its hold from EVAL falling, within 12 ps. Both bands catch a factor of 2 and a swap of the rising and falling figures, which differ by more than the band.
+
+The third compares the leakage of hvd_cvalid at tt with both inputs low with the off currents of the three devices that hold off the supply in that state, MN0, MN1 and MPOUT, from single-device operating points at their widths (tests/cases/hvd_cvalid_leakage.sp), within a factor of 2. The hand sum is 1.19 pW and the Liberty gives 1.19 pW. The devices carry pre_layout=0, as the extracted ones do. With the model's default of 1 the pmos draws twice the off current. The Liberty written with the shunt gave 186 pW in this state, and the test fails on it.
