@@ -357,7 +357,7 @@ A measurement of the Liberty against the devices, after the completion cells beg
    * - 44
      - hvd_cvalid extracted, tt, 25 C, with rshunt=1e12 in every simulation: leakage 186, 153 and 154 pW in the states (C0, C1) = (0, 0), (1, 0) and (1, 1), against 1.19, 0.64 and 0.70 pW without it. The Liberty gave 190 pW for the cell and signoff's leakage check agreed, because it simulated with the same shunt. At 125 C the shunt also pulls the predischarged p-node of hvd_and8_nora towards ground, against the direction of its failure.
      - serious
-     - No simulation sets rshunt: not the signoff configuration, the characteriser, the bench decks, the hand decks or the study decks. Every cell was characterised again. Input capacitance takes the larger of two starts, because without the shunt a stack node that no device reaches starts where leakage holds it, which at ff and -40 C halved the capacitance of B in hvd_carry.
+     - No simulation sets rshunt: not the signoff configuration, the characteriser, the bench decks, the hand decks or the study decks. Every cell was characterised again. Without the shunt a stack node that no device reaches starts where leakage holds it, which at ff and -40 C halves the capacitance of B in hvd_carry against a discharged stack. Each capacitance is now simulated from both starts: the nominal figure comes from the operating point, as signoff simulates it, and a capacitance range spans both.
      - The test of the leakage of hvd_cvalid with both inputs low against the off currents of MN0, MN1 and MPOUT (1.19 pW, within a factor of 2), which fails on the 186 pW of the shunted Liberty, and signoff's arcs check of leakage at every corner.
    * - 45
      - Deleting one contact of a column of two or more (hvd_celem_a at (4.32, 1.65), hvd_carry at (9.12, 1.31) and (14.88, 3.57)) passed every check, because no check counts contacts, so a column could lose its redundancy unseen.

@@ -11,7 +11,7 @@ class LibertyError(Exception):
 class CellView:
     name: str
     area: float
-    inputs: dict                                     # pin: (rise pF, fall pF)
+    inputs: dict                                     # pin: (rise pF, fall pF[, rise range, fall range])
     outputs: dict                                    # pin: function
     arcs: list = field(default_factory=list)         # ArcResult
     constraints: list = field(default_factory=list)  # (pin, related, kind, {edge: Table})
@@ -98,10 +98,14 @@ def cell_lines(view):
 
     # INPUTS
     for pin in sorted(view.inputs):
-        rise, fall = view.inputs[pin]
+        rise, fall, *ranges = view.inputs[pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;", '      related_power_pin : "VDD";',
                   '      related_ground_pin : "VSS";', f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+        for edge, value, span in zip(("rise", "fall"), (rise, fall), ranges):
+            if not span[0] <= value <= span[1]:
+                raise LibertyError(f"{view.name} {pin}: {edge} capacitance {value:g} lies outside its range {span}")
+            lines.append(f"      {edge}_capacitance_range ({number(span[0])}, {number(span[1])});")
         for constrained, related, kind, tables in view.constraints:
             if constrained != pin:
                 continue

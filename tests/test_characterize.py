@@ -372,18 +372,24 @@ def test_capacitance_takes_the_largest_charge(charges, expected, monkeypatch):
     pch = job()
     monkeypatch.setattr(sweep, "inner_nets", lambda netlist: ["n1", "x"])
     pch.simulate, starts = charge_simulator(pch, charges, {name: 1 for name in charges})
-    rise, fall = pch.capacitance("EVAL")
+    rise, fall, _, _ = pch.capacitance("EVAL")
     assert (rise, fall) == pytest.approx((expected[0] * 1e-3, expected[1] * 1e-3))
     assert starts == [None, {"n1": 0.0, "x": 0.0}]
 
 
+# The operating point gives the nominal figure, which signoff simulates again; the range spans both starts.
 @pytest.mark.parametrize("discharged_larger", [False, True])
-def test_capacitance_takes_the_larger_start_in_either_order(discharged_larger, monkeypatch):
+def test_capacitance_range_spans_both_starts_in_either_order(discharged_larger, monkeypatch):
     pch = job()
     monkeypatch.setattr(sweep, "inner_nets", lambda netlist: ["x"])
-    small, large = {name: 2 for name in ("q0", "q1", "q2", "q3")}, {name: 4 for name in ("q0", "q1", "q2", "q3")}
-    pch.simulate, _ = charge_simulator(pch, small if discharged_larger else large, large if discharged_larger else small)
-    assert pch.capacitance("EVAL") == pytest.approx((4e-3, 4e-3))
+    small = {"q0": 2, "q1": 3, "q2": 2, "q3": 3}
+    large = {"q0": 4, "q1": 5, "q2": 4, "q3": 5}
+    operating, discharged = (small, large) if discharged_larger else (large, small)
+    pch.simulate, _ = charge_simulator(pch, operating, discharged)
+    rise, fall, rise_range, fall_range = pch.capacitance("EVAL")
+    nominal = (2e-3, 3e-3) if discharged_larger else (4e-3, 5e-3)
+    assert (rise, fall) == pytest.approx(nominal)
+    assert rise_range == pytest.approx((2e-3, 4e-3)) and fall_range == pytest.approx((3e-3, 5e-3))
 
 
 @pytest.mark.parametrize("count, picks", [(5, [0, 1, 2, 3, 4]), (8, list(range(8))), (9, [0, 1, 2, 3, 5, 6, 7, 8]),

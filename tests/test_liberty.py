@@ -88,6 +88,28 @@ def test_input_capacitance_and_leakage():
     assert [g.attributes["when"] for g in cell.find("leakage_power")] == ["!EVAL & !A", "EVAL & A"]
 
 
+def ranged(rise_range, fall_range):
+    cell = view()
+    cell.inputs["A"] = (0.0035, 0.0013, rise_range, fall_range)
+    return cell
+
+
+def test_capacitance_ranges_follow_the_nominal_figures():
+    a = pin(parse(text(ranged((0.0030, 0.0061), (0.0011, 0.0024)))), "A")
+    assert a.attributes["capacitance"] == "0.0035"
+    assert a.complex["rise_capacitance_range"] == [["0.003", "0.0061"]]
+    assert a.complex["fall_capacitance_range"] == [["0.0011", "0.0024"]]
+    assert "rise_capacitance_range" not in pin(parse(text()), "EVAL").complex
+
+
+@pytest.mark.parametrize("rise_range, fall_range", [
+    ((0.0036, 0.0061), (0.0011, 0.0024)), ((0.0030, 0.0034), (0.0011, 0.0024)),
+    ((0.0030, 0.0061), (0.0014, 0.0024)), ((0.0030, 0.0061), (0.0011, 0.0012))])
+def test_a_range_that_leaves_out_its_nominal_figure_fails(rise_range, fall_range):
+    with pytest.raises(LibertyError, match="outside its range"):
+        text(ranged(rise_range, fall_range))
+
+
 def test_inverting_arc_is_negative_unate():
     arcs = [ArcResult(Arc("A", "rise", "Y", "fall"), table(0.3), table(0.05), table(0.16)),
             ArcResult(Arc("A", "fall", "Y", "rise"), table(0.2), table(0.04), table(0.1))]
@@ -150,14 +172,14 @@ def liberty_point(root):
     return rise, fall, energy
 
 
-def run_hand_deck(root, folder, deck):
-    """Output of one deck of tests/cases, run in folder on the schematic of hvd_pch."""
+def run_hand_deck(root, folder, deck, cell="hvd_pch"):
+    """Output of one deck of tests/cases, run in folder on the schematic of one cell."""
     assert shutil.which("ngspice"), "ngspice is not installed"
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
 
     # The kit's MOS models are subcircuits, which ngspice calls only through X devices.
-    schematic = (root / "cells/hvd_pch.cdl").read_text()
-    (folder / "hvd_pch.cdl").write_text(re.sub(r"(?m)^M", "XM", schematic))
+    schematic = (root / f"cells/{cell}.cdl").read_text()
+    (folder / f"{cell}.cdl").write_text(re.sub(r"(?m)^M", "XM", schematic))
 
     result = subprocess.run(["ngspice", "-b", str(root / "tests/cases" / deck)], cwd=folder,
                             env=dict(os.environ, PDK=KIT), capture_output=True, text=True, timeout=60)
@@ -229,3 +251,23 @@ def test_hand_written_deck_agrees_with_the_liberty_constraints(root, tmp_path):
     setup, hold = simulate_constraints(root, tmp_path)
     assert setup == pytest.approx(liberty["setup_rising"]["rise"], abs=SLACK)
     assert hold == pytest.approx(liberty["hold_falling"]["rise"], abs=SLACK)
+
+
+# CAPACITANCE OF A DISCHARGED STACK AGAINST A HAND-WRITTEN DECK
+# The deck discharges the stack behind B of hvd_carry with one evaluate, where the characteriser holds every
+# inner net at 0 V through the operating point; the schematic lacks the wiring of the extracted cell.
+CAP_BAND = 0.25
+
+
+def test_discharged_stack_capacitance_agrees_with_the_range(root, tmp_path):
+    b = parse((root / "lib/heavyoxide_ff.lib").read_text()).one("cell", "hvd_carry").one("pin", "B")
+    nominal = float(b.attributes["rise_capacitance"]) * 1e3
+    low, high = (float(value) * 1e3 for value in b.complex["rise_capacitance_range"][0])
+    assert high > nominal * (1 + CAP_BAND) / (1 - CAP_BAND), "the two starts are too close to tell apart"
+    output = run_hand_deck(root, tmp_path, "hvd_carry_capacitance.sp", "hvd_carry")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+    assert {"cap_op", "cap_history", "rb_before"} <= set(found), output[-2000:]
+    assert found["rb_before"] < 0.5, "the evaluate left rb charged"
+    assert found["cap_history"] * 1e15 == pytest.approx(high, rel=CAP_BAND)
+    assert found["cap_op"] * 1e15 == pytest.approx(nominal, rel=CAP_BAND)
+

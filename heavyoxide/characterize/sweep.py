@@ -295,14 +295,14 @@ class Job:
 
     # CAPACITANCE AND LEAKAGE
     def capacitance(self, pin):
-        """Largest rising and falling charge over swing of one input, over up to eight legal side states and
-        two starts, in pF.
+        """Rising and falling charge over swing of one input, in pF: the largest over up to eight legal side
+        states from the operating point, and the range over those states and two starts.
 
         The pin switches alone, so the partner of a pair stays where it was and does not double the
-        coupling between the two. The first start is the operating point, where a stack node that no
-        device reaches rests where leakage holds it. The second holds every inner net at 0 V through the
-        operating point, as evaluates that discharged the stacks leave them. At ff and -40 C the first
-        alone gave half the capacitance of B in hvd_carry.
+        coupling between the two. From the operating point a stack node that no device reaches rests where
+        leakage holds it. The second start holds every inner net at 0 V through the operating point, as
+        evaluates that discharged the stacks leave them. At ff and -40 C it doubles the capacitance of B
+        in hvd_carry.
         """
         cell, vdd = self.cell, self.corner.vdd
         partner = cell.partner(pin)
@@ -329,15 +329,19 @@ class Job:
                 transients.append(Transient(name, self.waveforms(start, events), loads, stop))
                 plans.append((name, edge, edge_time))
         discharged = {net: 0.0 for net in inner_nets(self.netlist)}
-        found = {"rise": [], "fall": []}
+        found = []
         for waves in (self.simulate(transients, "cap"), self.simulate(transients, "cap", initial=discharged)):
+            values = {"rise": [], "fall": []}
             for name, edge, edge_time in plans:
                 wave = waves[name]
                 charge = measure.integral(wave.time, wave[f"I{pin}"], edge_time, wave.time[-1])
-                found[edge].append((-charge if edge == "rise" else charge) / vdd / PF)
-        if not found["rise"] or not found["fall"]:
+                values[edge].append((-charge if edge == "rise" else charge) / vdd / PF)
+            found.append(values)
+        if not found[0]["rise"] or not found[0]["fall"]:
             raise SweepError(f"{cell.name} {pin}: no legal state switches it both ways")
-        return max(found["rise"]), max(found["fall"])
+        spans = [[value for values in found for value in values[edge]] for edge in ("rise", "fall")]
+        return (max(found[0]["rise"]), max(found[0]["fall"]),
+                (min(spans[0]), max(spans[0])), (min(spans[1]), max(spans[1])))
 
     def leakage(self):
         """Power from every source at the end of a long hold in each listed state, in pW."""

@@ -10,7 +10,7 @@ The Liberty files lib/heavyoxide_tt.lib, lib/heavyoxide_ss.lib and lib/heavyoxid
 | slew | 20 % to 80 % of the output swing |
 | input waveform | a straight ramp, 0 to 100 % in slew / 0.6 |
 | energy | charge from VDD over the edge times VDD, less the leakage of the final state over the same window, less C_load VDD^2 on a rising output |
-| capacitance | charge from the pin's source over the swing, the pin switching alone, largest over up to eight side states and two starts |
+| capacitance | charge from the pin's source over the swing, the pin switching alone, largest over up to eight side states from the operating point; the range over those states and two starts |
 | leakage | power of every source after 50 us in the state, three states per cell, cell_leakage_power their mean |
 
 Units are ns, pF, V, pW for leakage and pJ for internal energy.
@@ -36,7 +36,9 @@ Each output pin carries max_capacitance, the largest load of its tables (200 fF)
 
 ## Capacitance and leakage
 
-A stack node that no device reaches in a given state has no DC path, so the operating point leaves it where the leakage of its neighbours holds it. For the delay tables this is the state after a long precharge. For input capacitance it is not the worst case, because a node near VDD keeps the channel of the device beside it from forming. At ff and -40 C the capacitance of B rising in hvd_carry came out at 1.32 fF from the operating point alone, against 2.63 fF with the stack discharged. Each capacitance is therefore simulated from two starts and the larger is kept. The first is the operating point. The second holds every inner net of the extracted netlist at 0 V through the operating point (`.ic`), as evaluates that discharged the stacks leave them, and the dynamic nodes are precharged again before the pin switches.
+A stack node that no device reaches in a given state has no DC path, so the operating point leaves it where the leakage of its neighbours holds it. That is the state after a long precharge. In operation each evaluate discharges the stack nodes that it reaches, and at low temperature they stay discharged for many cycles. A discharged node lets the channel of the device beside it form, which a node near VDD does not, so the input capacitance depends on the history of the cell. At ff and -40 C the capacitance of B rising in hvd_carry is 1.32 fF from the operating point and 2.63 fF with the stack discharged.
+
+Each capacitance is therefore simulated from two starts. The first is the operating point. The second holds every inner net of the extracted netlist at 0 V through the operating point (`.ic`), and the dynamic nodes are precharged again before the pin switches. capacitance, rise_capacitance and fall_capacitance are the largest figures over the side states from the operating point, which is the start that signoff's arcs check simulates again. rise_capacitance_range and fall_capacitance_range span every side state and both starts. OpenSTA reads the ranges and reports their upper end as the pin's capacitance (0.00263 pF for B of hvd_carry at ff, against 0.00132 pF without them), so a driver's delay is timed against the discharged stack.
 
 Leakage is the power drawn from every source at the end of a 50 us hold in each of three states per cell, and cell_leakage_power is their mean. It is the leakage of the devices alone, about 1 pW per cell at tt, some 100 to 400 pW at ss and 125 C, and 0.2 to 10 pW at ff and -40 C (Results).
 
