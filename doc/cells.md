@@ -116,6 +116,8 @@ The output inverter of hvd_carry is skewed towards the rising carry, 2.40 um pmo
 
 These figures come from the decks in study/ at commit 0a07cbf: sizing.sp on the schematics and extracted.sp on the netlists of `signoff extract`, each run once per corner after setting its three corner lines, and keeper.sp. The chain is six hvd_carry cells propagating (A = 1, B = 0), each rail loaded by the next bit, an hvd_sum carry input and 9 fF, with S at 20 fF. The charge-sharing cases are the worst of a pre-layout sweep over every ordered pair of the twelve input states, whose decks are not kept in the repository. The decks here run only those cases. For hvd_carry it is A = 1, B = 0 with no carry (t and ra discharge), then A = B = 1 with carry 0 (x0 meets t and ra), and the mirror case for x1. For hvd_sum it is the same sequence, in which x meets p and ra.
 
+Those runs set `rshunt=1e12`, which the study decks no longer do. The four decks were run again with and without it at the corner each one names (tt, and ss for and4_share.sp), extracted.sp on the cells as drawn now. Without the shunt the first carry stage moved by 1 ps and no droop or glitch by more than 0.02 points of VDD. The table keeps the figures of 0a07cbf.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
 | carry 1 stage delay, extracted (ps) | 223 | 347 | 157 |

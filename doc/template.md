@@ -46,6 +46,8 @@ Gate contacts use three tracks in the gap. A gate of the nmos row alone takes th
 
 A stack may cap its contact stacks at two. A 1.40 um stack then leaves the bottom of the nmos band free for two Metal1 channels at 0.52 and 0.86 um, which run under the whole stack and stop only at supply straps. Where a cell has no pmos over a stretch of columns, the pmos band above the gap is a further channel, at 3.36 um and higher. The central cells use these channels for the joins of their stack nodes, so the three gap tracks are left for the dynamic nodes and outputs.
 
+`make diffusion` holds the built cells to these rules, because no check of signoff counts contacts. Every diffusion island must hold a gate or a contact. Every contact column must sit on the contact pitch, start 0.09 um from the gap and hold as many contacts as its diffusion allows, or exactly two on a capped stack. A column that fits three and lost its contact at the rail side looks like a capped stack and passes, which is a listed miss (signoff/pending, heavyoxide:check:contact_columns).
+
 ## Pins
 
 Signal pins are Metal1 and each holds at least one landing of 0.21 by 0.29 um (a Via1 with V1.c on the sides and V1.c1 at the ends) centred on a point of the routing grid, that is at a multiple of 0.48 um in x and 0.42 um in y from the cell origin. The grid survives mirroring, because cell widths are whole sites and the row height is whole tracks. In a slice cell every pin lands at the height of its own Metal3 track (table below), so the tiler drops each track onto its pin with a via stack and no Metal2 run.
