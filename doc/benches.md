@@ -40,20 +40,36 @@ All pairs are run because a shorter list missed cases. A first cycle without a c
 
 ## Results
 
-From the CI run of 7295be8 on six cores, on a clean clone (signoff run, spec check, the post step's output of each run). The runs of d7150d4, before hvd_and4_domino, and of b5c3086 gave the same worst figures to within 0.02 points.
+From the CI run of 1080458 on six cores, on a clean clone (signoff run, spec check, the post step's output of each run). No simulation sets `rshunt` (Characterisation).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | keeper.out_max_pct (125 C) | 0.0021 | 0.0020 | 0.0020 |
-| keeper.node_droop_max_pct (125 C) | 0.0030 | 0.0034 | 0.0037 |
+| keeper.node_droop_max_pct (125 C) | 0.0030 | 0.0033 | 0.0037 |
 | share.out_max_pct | 6.85 | 9.16 | 5.60 |
 | share.node_droop_max_pct | 41.7 | 43.2 | 39.2 |
-| share.keeper_ratio_max | 0.43 | 0.39 | 0.34 |
-| share.keeper_slowdown_max_pct | 9.8 | 8.5 | 12.4 |
+| share.keeper_ratio_max | 0.43 | 0.38 | 0.38 |
+| share.keeper_slowdown_max_pct | 9.7 | 8.5 | 12.6 |
 
 The keeper holds every node with a wide margin. Through 1 ms at 125 C no held node falls by more than 0.14 mV. Charge sharing is the tighter row, with 0.84 points left at ss. The worst case at every corner is x1 of hvd_carry: A=0 and B=1 in the first cycle discharge t and rb through MPAN, MB and the foot. A=0 and B=0 with the carry in on C1I in the second cycle then join x1 to both of them, with no path to ground. x1 falls by 43 % of VDD, and the keeper restores it before C1O rises past 9.2 %. The mirror case on x0 (A=1, B=0, then A=1, B=1 with C0I) comes second, at 8.7 % at ss. hvd_sum's worst is 4.2 % at ss, hvd_pch's 0.3 % and hvd_and4_domino's 0.29 %, where x falls by at most 4.4 %. Its stack nodes are bare diffusion between gates. In the keeper bench, hvd_and4_domino's held output stays under 0.0015 % of VDD.
 
-The largest keeper ratios belong to the carry cell's propagate paths, whose four-device stacks are the weakest pull-downs: 0.43 at tt for C0O with A=0, B=1 and C0I. The keeper's cost in speed stays under 12.4 %, reached at ff by C1O with A=1, B=0 and C1I. At tt and ss the largest slowdown is hvd_and4_domino's five-device stack, 9.8 % and 8.5 %.
+The largest keeper ratios belong to the carry cell's propagate paths, whose four-device stacks are the weakest pull-downs: 0.43 at tt for C1O with A=1, B=0 and C1I. The keeper's cost in speed stays under 12.6 %, reached at ff by C0O with A=0, B=1 and C0I. At ss the largest slowdown is hvd_and4_domino's five-device stack, 8.5 %.
+
+### What the shunt moved
+
+The same decks were run with `rshunt=1e12` in the spice options of a copy of the signoff configuration (`signoff sim`, keeper and share, at all three corners). The judged figures did not move by more than 0.004 points. The keeper ratio and slowdown did, at the propagate paths of hvd_carry.
+
+| figure | corner | with the shunt | without |
+|---|---|---|---|
+| keeper.out_max_pct (125 C) | tt, ss, ff | 0.00207, 0.00195, 0.00202 | 0.00208, 0.00195, 0.00201 |
+| share.out_max_pct | tt, ss, ff | 6.849, 9.158, 5.597 | 6.852, 9.159, 5.596 |
+| share.keeper_ratio_max | tt | 0.433 (C0O, A=0, B=1, C0I) | 0.434 (C1O, A=1, B=0, C1I) |
+| share.keeper_ratio_max | ss | 0.392 | 0.377 |
+| share.keeper_ratio_max | ff | 0.336 | 0.382 |
+| share.keeper_slowdown_max_pct | tt | 9.76 (hvd_and4_domino) | 9.65 (C1O, A=1, B=0, C1I) |
+| share.keeper_slowdown_max_pct | ss, ff | 8.50, 12.39 | 8.46, 12.55 |
+
+In the ratio runs the carry in is tied high from the start, so in precharge the stack nodes t, ra and f0 of C1O with A=1 and B=0 charge from x1 through the carry in and A. At ff and -40 C the shunt held them at 2.86 to 2.89 V, where the devices alone leave them at 3.00 to 3.04 V. The pull-down then draws more charge from the stack before x reaches VDD / 2, and the ratio at ff rose from 0.336 to 0.382.
 
 ### One keeper device or a stack of two
 
@@ -61,13 +77,13 @@ The keepers carry a fifth of the weakest pull-down current, where the plan assum
 
 ## Hand checks
 
-The tests compare each kind of figure that the benches print with a hand calculation, on the schematics, which exist before any extraction:
+The tests compare each kind of figure that the benches print with a hand calculation, on the schematics, which exist before any extraction. The figures are those of the decks without the shunt. With it, the keeperless droop was 0.110 V against 0.114 V by hand, and the slowdown 7.23 %.
 
 | check | deck | simulated | hand | band |
 |---|---|---|---|---|
-| droop of x in hvd_pch without its keeper, tt, 125 C, 10 us | tests/cases/hvd_pch_keeperless.sp | 0.110 V | leakage x time / capacitance = 87 pA x 10 us / 7.65 fF = 0.114 V | 30 % |
+| droop of x in hvd_pch without its keeper, tt, 125 C, 10 us | tests/cases/hvd_pch_keeperless.sp | 0.102 V | leakage x time / capacitance = 84.5 pA x 10 us / 7.65 fF = 0.110 V | 30 % |
 | x1 of hvd_carry without keepers sharing with t and rb, tt | tests/cases/hvd_carry_share.sp | 1.92 V | (x1 - t before) x C_int / (C_x1 + C_int) = 3.92 V x 9.40 / (7.07 + 9.40) = 2.24 V | 30 % |
-| keeper slowdown of x in hvd_pch, tt | tests/cases/hvd_pch_keeper_currents.sp | 7.23 % | integral of dV / I from VDD / 2 to VDD, with the keeper over without it, less one: 7.32 % | 30 % |
+| keeper slowdown of x in hvd_pch, tt | tests/cases/hvd_pch_keeper_currents.sp | 7.17 % | integral of dV / I from VDD / 2 to VDD, with the keeper over without it, less one: 7.32 % | 30 % |
 
 The leakage is the current that a source must supply to hold x at the droop's mean voltage. The slowdown's currents come from DC sweeps of a source holding x, in hvd_pch with and without its keeper. With the node's capacitance the same in both, the fall time goes as the integral of dV over the net current. The capacitances come from a known current drawn from the node (hvd_pch), or from the time a known current takes to carry each side through its own swing (hvd_carry). The sharing estimate is 17 % above the simulation. It leaves out the charge that the carry-in device's gate brings, and the capacitances that change with voltage. A factor of 2 in either figure falls outside the band.
 
@@ -75,9 +91,11 @@ The leakage is the current that a source must supply to hold x at the droop's me
 
 | fault | entry | result |
 |---|---|---|
-| keeper of hvd_pch removed from layout and schematic alike (keeper_removed.patch) | spec:keeper_hold | caught at ff: Y reaches 66 % of VDD. At tt and ss the node droops by 39 % and 26 % and Y stays under 3.3 %. lvs passes, as meant. |
+| keeper of hvd_pch removed from layout and schematic alike (keeper_removed.patch) | spec:keeper_hold | caught at ff: Y reaches 33 % of VDD and x droops by 55 %. At tt and ss x droops by 30 % and 7 % and Y stays under 1.2 %. lvs passes, as meant. With the shunt, Y reached 66 % at ff. |
 | keeper gate contact of hvd_pch removed (keeper_contact.patch) | lvs:hvd_pch | caught |
-| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. The floating keeper gate sits at 0 V through rshunt, so the keeper is always on and holds x (Y at 0.0022 % of VDD at ff, 125 C, as intact). The net names of a cell that fails lvs are lost, which voids the bench's probes of x. |
+| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. Every run gives no value, because the net names of a cell that fails lvs are lost and the bench's probe of x names a net that no longer exists. No run fails to converge: ngspice finds no operating point for the floating keeper gate, and its transient start leaves the gate at 2.6 V at ss, 2.9 V at tt and 3.2 V at ff. |
+
+With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % of VDD through the 1 ms at 125 C at every corner, so the keeper, barely on, still holds x and the row would pass even with its probes. With the shunt, the gate rested at 0 V and the keeper was fully on. Where the floating gate settles is ngspice's choice, not the circuit's, so the entry stays a listed miss and lvs is the check that catches the fault.
 
 ## Cost
 

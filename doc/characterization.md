@@ -40,7 +40,7 @@ A stack node that no device reaches in a given state has no DC path, so the oper
 
 Each capacitance is therefore simulated from two starts. The first is the operating point. The second holds every inner net of the extracted netlist at 0 V through the operating point (`.ic`), and the dynamic nodes are precharged again before the pin switches. capacitance, rise_capacitance and fall_capacitance are the largest figures over the side states from the operating point, which is the start that signoff's arcs check simulates again. rise_capacitance_range and fall_capacitance_range span every side state and both starts. OpenSTA reads the ranges and reports their upper end as the pin's capacitance (0.00263 pF for B of hvd_carry at ff, against 0.00132 pF without them), so a driver's delay is timed against the discharged stack.
 
-Leakage is the power drawn from every source at the end of a 50 us hold in each of three states per cell, and cell_leakage_power is their mean. It is the leakage of the devices alone, about 1 pW per cell at tt, some 100 to 400 pW at ss and 125 C, and 0.2 to 10 pW at ff and -40 C (Results).
+Leakage is the power drawn from every source at the end of a 50 us hold in each of three states per cell, and cell_leakage_power is their mean. It is the leakage of the devices alone. The cell means are 0.9 to 2.6 pW at tt, 119 to 304 pW at ss and 125 C, and 2.2 to 9.2 pW at ff and -40 C (Results).
 
 ## Setup and hold
 
