@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .build import DRAWN
+from .layout import NM, nm
 from .rules import rules
 from .template import template
 
@@ -40,7 +41,7 @@ def region(layout, top, name):
 
 
 def um(value):
-    return value * 0.001
+    return value / NM
 
 
 def islands(activ, poly, contacts):
@@ -84,8 +85,8 @@ def column_problems(column, t):
     """What is wrong with one contact column; the first contact sits contact_inset from the gate gap and every
     further one a contact pitch on, as many as fit, or two on a stack."""
     bottom, top, x1, x2, stack = column
-    pitch, size = round(t.contact_pitch * 1000), round(t.contact * 1000)
-    inset, enclosure = round(t.contact_inset * 1000), round(t.active_over_contact * 1000)
+    pitch, size, inset, enclosure = (nm(value) for value in (t.contact_pitch, t.contact, t.contact_inset,
+                                                             t.active_over_contact))
     fit = (top - bottom - inset - enclosure - size) // pitch + 1
     x, y = um((x1 + x2) / 2), um((stack[0][0] + stack[-1][1]) / 2)
     place = f"column at ({x:.3f}, {y:.3f})"
@@ -93,7 +94,7 @@ def column_problems(column, t):
     for (low, _), (high, _) in zip(stack, stack[1:]):
         if abs(high - low - pitch) > TOLERANCE_NM:
             problems.append(f"{place}: contacts {um(high - low):.3f} um apart, pitch {t.contact_pitch:g}")
-    gap_side = top < round(t.gap_mid * 1000)
+    gap_side = top < nm(t.gap_mid)
     anchor = top - inset - stack[-1][1] if gap_side else stack[0][0] - (bottom + inset)
     if abs(anchor) > TOLERANCE_NM:
         problems.append(f"{place}: first contact {um(anchor):.3f} um off {t.contact_inset:g} from the gate gap")

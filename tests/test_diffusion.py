@@ -4,12 +4,9 @@ import pytest
 from heavyoxide import diffusion
 from heavyoxide.build import DRAWN
 from heavyoxide.diffusion import DiffusionError, check, column_problems
+from heavyoxide.layout import nm
 from heavyoxide.rules import rules
 from heavyoxide.template import template
-
-
-def nm(value):
-    return round(value * 1000)
 
 
 def edited(built, tmp_path, cell, edit):

@@ -1,13 +1,9 @@
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from test_benches import run_case
 
 from heavyoxide.liberty import LibertyError, parse
-from heavyoxide.rules import KIT, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -38,15 +34,9 @@ def agrees(value, hand, factor=FACTOR):
 
 
 def hand_leakage(folder):
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    result = subprocess.run(["ngspice", "-b", str(ROOT / "tests/cases/hvd_cvalid_leakage.sp")], cwd=folder,
-                            env=dict(os.environ, PDK=KIT), capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
-    assert {"n_off", "p_off", "hand_pw"} <= set(found), result.stdout[-2000:]
-    assert float(found["n_off"]) > 0 and float(found["p_off"]) > 0
-    return float(found["hand_pw"])
+    found = run_case(folder, "hvd_cvalid_leakage.sp", {}, ["n_off", "p_off", "hand_pw"])
+    assert found["n_off"] > 0 and found["p_off"] > 0
+    return found["hand_pw"]
 
 
 def test_liberty_leakage_agrees_with_the_off_currents(tmp_path):

@@ -262,7 +262,7 @@ CAP_BAND = 0.25
 def test_discharged_stack_capacitance_agrees_with_the_range(root, tmp_path):
     b = parse((root / "lib/heavyoxide_ff.lib").read_text()).one("cell", "hvd_carry").one("pin", "B")
     nominal = float(b.attributes["rise_capacitance"]) * 1e3
-    low, high = (float(value) * 1e3 for value in b.complex["rise_capacitance_range"][0])
+    high = float(b.complex["rise_capacitance_range"][0][1]) * 1e3
     assert high > nominal * (1 + CAP_BAND) / (1 - CAP_BAND), "the two starts are too close to tell apart"
     output = run_hand_deck(root, tmp_path, "hvd_carry_capacitance.sp", "hvd_carry")
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}

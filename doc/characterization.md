@@ -62,6 +62,8 @@ One run of all four cells at the three corners is 174 tasks and about 11,000 tra
 
 ## Cross-check
 
-Three tests compare the Liberty with decks written by hand (tests/cases/). Two of them simulate the schematic of hvd_pch at tt with ngspice's own measurements at 0.25 ns of slew and 25 fF. The first gives the EVAL to Y delays of both edges and the energy of a rise and a fall, within 25 %, because the schematic has no wiring capacitance. The second sweeps A in 5 ps steps against EVAL and finds the setup of A rising and its hold from EVAL falling, within 12 ps. Both bands catch a factor of 2 and a swap of the rising and falling figures, which differ by more than the band.
+Four tests compare the Liberty with decks written by hand (tests/cases/). Two of them simulate the schematic of hvd_pch at tt with ngspice's own measurements at 0.25 ns of slew and 25 fF. The first gives the EVAL to Y delays of both edges and the energy of a rise and a fall, within 25 %, because the schematic has no wiring capacitance. The second sweeps A in 5 ps steps against EVAL and finds the setup of A rising and its hold from EVAL falling, within 12 ps. Both bands catch a factor of 2 and a swap of the rising and falling figures, which differ by more than the band.
 
 The third compares the leakage of hvd_cvalid at tt with both inputs low with the off currents of the three devices that hold off the supply in that state, MN0, MN1 and MPOUT, from single-device operating points at their widths (tests/cases/hvd_cvalid_leakage.sp), within a factor of 2. The hand sum is 1.19 pW and the Liberty gives 1.19 pW. The devices carry pre_layout=0, as the extracted ones do. With the model's default of 1 the pmos draws twice the off current. The Liberty written with the shunt gave 186 pW in this state, and the test fails on it.
+
+The fourth checks both ends of a capacitance that depends on the stack's history (tests/cases/hvd_carry_capacitance.sp). On the schematic of hvd_carry at ff, B rises once from the operating point and once after a real evaluate with B high, which discharges rb, t and f1 through MPAN, MB and the foot. The deck gives 1.21 fF and 2.77 fF, against 1.32 fF for rise_capacitance and 2.63 fF for the upper end of rise_capacitance_range, within 25 %. The two figures differ by more than the band, so a swap of nominal and range, or a factor of 2, falls outside.
