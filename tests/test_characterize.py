@@ -285,6 +285,27 @@ def test_hold_needs_the_output_low_at_the_end(share, verdict):
     assert job().judge(constraint, w, 3.5 * NS, {"A": 1, "EVAL": 0}, None) is verdict
 
 
+# An EVAL fall arc of hvd_pch measured from 4 ns, with Y at a given share of VDD when EVAL falls
+@pytest.mark.parametrize("before, verdict", [(0.91, True), (0.89, False)])
+def test_output_settled_before_the_measured_edge(before, verdict):
+    arc = Arc("EVAL", "fall", "Y", "fall", side=(("A", 1),))
+    w = job_wave(10, EVAL=[(0.5, 0), (0.6, VDD), (4.0, VDD), (4.1, 0)],
+                 Y=[(0.5, 0), (1.5, before * VDD), (4.0, before * VDD), (4.5, 0)], A=[(0, VDD)])
+    if verdict:
+        delay, _, _ = job().arc_point(arc, w, 4.0 * NS, 0.002)
+        assert delay > 0
+    else:
+        with pytest.raises(sweep.SweepError, match="before the edge"):
+            job().arc_point(arc, w, 4.0 * NS, 0.002)
+
+
+def test_set_up_step_grows_with_the_load():
+    arc = Arc("EVAL", "fall", "Y", "fall", side=(("A", 1),))
+    _, light = job().arc_stimulus(arc, 0.1, 0.002, "p0")
+    _, heavy = job().arc_stimulus(arc, 0.1, 0.2, "p1")
+    assert (heavy - light) / NS == pytest.approx(sweep.SETTLE_PER_PF * (0.2 - 0.002))
+
+
 def carry_arc(**side):
     values = dict(A=1, A_N=0, B=1, B_N=0, C0I=0, C1I=0)
     values.update(side)

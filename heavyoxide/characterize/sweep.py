@@ -13,6 +13,7 @@ LOADS = [0.002, 0.008, 0.025, 0.07, 0.2]         # pF
 CONSTRAINT_SLEWS = [0.05, 0.25, 1.0]             # ns
 BEND = 0.03                # a midpoint this far off the chord gets its own index point
 PREFIX_STEP = 3.0          # ns between the events that set up a state
+SETTLE_PER_PF = 40         # ns of settling added per pF of load
 SETUP_RANGE = (-1.0, 2.0)  # ns
 HOLD_RANGE = (-1.5, 2.0)   # ns
 SEARCH_STEPS = 8
@@ -23,6 +24,9 @@ PUSHOUT = 1.1              # delay of a late data pin against early data
 
 
 PROBES = [(SLEWS[2], LOADS[2])] + [(s, c) for s in (SLEWS[0], SLEWS[-1]) for c in (LOADS[0], LOADS[-1])]
+
+
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 class SweepError(Exception):
@@ -78,15 +82,15 @@ class Job:
             points[pin] += [(at, last), (at + ramp, vdd * value)]
         return points
 
-    def prefixed(self, start, prefix):
+    def prefixed(self, start, prefix, step=PREFIX_STEP):
         """Start values and set-up events: a dynamic cell starts in precharge and raises EVAL first."""
         start, prefix = dict(start), list(prefix)
         pin = self.cell.precharge
         if pin and start.get(pin) == 1:
             start[pin] = 0
             prefix.insert(0, (pin, 1))
-        events = [(p, v, (0.5 + PREFIX_STEP * k) * NS, 0.1 * NS) for k, (p, v) in enumerate(prefix)]
-        edge = (1.0 + PREFIX_STEP * len(prefix)) * NS
+        events = [(p, v, (0.5 + step * k) * NS, 0.1 * NS) for k, (p, v) in enumerate(prefix)]
+        edge = (1.0 + step * len(prefix)) * NS
         return start, events, edge
 
     def simulate(self, transients, tag, options=OPTIONS, initial=None):
@@ -106,10 +110,12 @@ class Job:
             start = dict(arc.side)
             start[arc.related] = 0 if arc.related_edge == "rise" else 1
             prefix = []
-        start, events, edge = self.prefixed(start, prefix)
+        # The p-stage of hvd_and8_nora drives its load straight from two series pmos, and at ss it needs
+        # more than the plain step to charge 0.2 pF, so each set-up step waits as long as the edge does.
+        start, events, edge = self.prefixed(start, prefix, PREFIX_STEP + SETTLE_PER_PF * load_pf)
         value = 1 if arc.related_edge == "rise" else 0
         events.append((arc.related, value, edge, self.ramp(slew_ns)))
-        stop = edge + self.ramp(slew_ns) + (2.0 + 40 * load_pf) * NS
+        stop = edge + self.ramp(slew_ns) + (2.0 + SETTLE_PER_PF * load_pf) * NS
         transient = Transient(name, self.waveforms(start, events), {o: 1e-18 for o in self.cell.outputs}, stop)
         transient.loads[arc.output] = load_pf * PF
         return transient, edge
@@ -117,6 +123,9 @@ class Job:
     def arc_point(self, arc, wave, edge, load_pf):
         vdd = self.corner.vdd
         final = 0.9 * vdd if arc.output_edge == "rise" else 0.1 * vdd
+        if not measure.settled(wave, arc.output, vdd - final, OPPOSITE[arc.output_edge], edge):
+            raise SweepError(f"{self.cell.name} {arc.related}-{arc.output} {arc.output_edge}: "
+                             "output had not settled before the edge")
         if not measure.settled(wave, arc.output, final, arc.output_edge, wave.time[-1]):
             raise SweepError(f"{self.cell.name} {arc.related}-{arc.output} {arc.output_edge}: output did not settle")
         delay = measure.delay(wave, arc.related, arc.related_edge, arc.output, arc.output_edge, vdd, edge)

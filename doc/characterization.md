@@ -29,8 +29,11 @@ Where several states of the other inputs let an arc switch, every state is first
 | hvd_celem_a | A to Z rising and falling, B to Z rising |
 | hvd_cvalid | C0 and C1 to V rising and falling |
 | hvd_and4_domino | EVAL to Y rising and falling, A, B, C and D to Y rising |
+| hvd_and8_nora | EVAL to Y rising and falling, V0 to V7 to Y rising |
 
 The dynamic cells get arcs from EVAL (rising evaluation, falling precharge) and a rising arc from every input that may rise while EVAL is high and is not half of a rail pair. The arcs of hvd_celem_a set up their state first: A falls from Z high with B high and, after B has fallen, with B low, and B rises after A has risen with B low. Its Liberty gives the state as a statetable. A static cell such as hvd_cvalid gets an arc from each input edge to each output, with every state of the other inputs in which that edge switches the output.
+
+A dynamic arc starts in precharge and raises EVAL before the measured edge, so the EVAL fall arcs are measured from an output that has evaluated. Each set-up step waits 3 ns plus 40 ns per pF of load, the same allowance per pF as the measured edge gets, and the arc fails if its output is not within 10 % of VDD of its starting level when the edge comes. The step had been a fixed 3 ns. hvd_and8_nora drives its output from two series pmos and at ss reached only 1.9 to 2.6 V on 200 fF before EVAL fell, which the characteriser caught as a fall with no crossing of 80 %. The other domino cells had also not quite settled on 200 fF at ss, so their EVAL fall arcs at that load were measured short and with part of the charging in the energy (Results, section What the set-up step moved).
 
 Each output pin carries max_capacitance, the largest load of its tables (200 fF), and the library carries default_max_transition, the largest input slew (1.5 ns), so a flow holds every net to the range that was characterised.
 
