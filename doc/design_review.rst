@@ -338,7 +338,7 @@ A later review of the plan, before the tiles, found these five cases. They are c
      - The p-stage keeper of hvd_and8_nora slows it by about 40 %. The narrowest nmos keeper (0.32 by 0.58 um) against two 2.4 um pmos in series, with 10 fF on Y, makes Y rise in 360 ps instead of 256 ps at ss, 243 instead of 177 at tt and 171 instead of 125 at ff.
      - minor
      - A stacked nmos keeper on the p-node, and a keeper ratio and slowdown printed for every dynamic cell.
-     - The share bench prints the largest keeper ratio and slowdown of the drawn dynamic cells, with a hand check of the slowdown from the currents of hvd_pch. Pending: hvd_and8_nora and its p-node are not drawn yet.
+     - The share bench prints the largest keeper ratio and slowdown of the drawn dynamic cells, with a hand check of the slowdown from the currents of hvd_pch. The keeper of Y in hvd_and8_nora is a stack of three (Cells, section hvd_and8_nora).
 
 Leakage and the shunt
 ---------------------
@@ -370,3 +370,33 @@ A measurement of the Liberty against the devices, after the completion cells beg
      - The diffusion check (make diffusion) requires every diffusion island of the built cells to hold a gate or a contact.
      - tests/test_diffusion.py, with that copy on a copy of the built hvd_pch.
 
+
+NORA completion gate
+--------------------
+
+hvd_and8_nora was drawn after the later review of the plan. Its p-stage carries finding 15 of the shared design review, and building it found two faults of the benches and the characteriser (rows 48 and 49).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The p-stage of hvd_and8_nora shares charge onto its own output. After a completed cycle the node m between the two series pmos rests near VDD, because nothing discharges it. In the next evaluate nibble B, whose pmos MPB sits next to Y, completes while nibble A waits, and m shares about 2.5 fF onto about 5 fF at Y, which rises to about a third of VDD against the locked 10 %.
+     - serious
+     - MDISM predischarges m with Y while EVAL is low, so both start every evaluate at 0 V. The share list of the cell holds that pair by name (a completed cycle, then V4 to V7 high with V0 to V3 low).
+     - charge_share on hvd_and8_nora at every corner, with the pair in the stated list (Keeper and charge-sharing benches, section hvd_and8_nora).
+   * - 48
+     - A share or keeper deck printed a stale figure where a measure failed. Every instance reused the vectors glitch, droop, hold, ratio and slowdown, so a failed measure left the previous instance's value in place, and the post step read it as a number.
+     - serious
+     - Every computed figure has a name of its own per instance, so a failed measure prints an empty value and the post step fails.
+     - tests/test_benches.py, a deck whose probe names a net that the instance lacks.
+   * - 49
+     - The characteriser measured the EVAL fall arcs from an output that had not finished rising. Its set-up steps were a fixed 3 ns, and at ss the output of hvd_and8_nora reached 1.9 to 2.6 V on 200 fF before EVAL fell. The other domino cells were short of VDD there too, so their EVAL fall delays on 200 fF at ss were up to 9 % low and their fall energies up to 41 % high.
+     - minor
+     - Each set-up step waits 3 ns plus 40 ns per pF of load, and an arc fails if its output is not within 10 % of VDD of its starting level at the measured edge.
+     - tests/test_characterize.py, an arc with the output at 89 % and 91 % of VDD at the edge. The changed figures are in Results, section What the set-up step moved.

@@ -3,7 +3,8 @@ import importlib
 import sys
 from pathlib import Path
 
-DRAWN = ["hv_tap", "hv_fill", "hvd_pch", "hvd_carry", "hvd_sum", "hvd_celem_a", "hvd_cvalid", "hvd_and4_domino"]
+DRAWN = ["hv_tap", "hv_fill", "hvd_pch", "hvd_carry", "hvd_sum", "hvd_celem_a", "hvd_cvalid", "hvd_and4_domino",
+         "hvd_and8_nora"]
 
 
 def generate(name):

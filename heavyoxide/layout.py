@@ -175,6 +175,9 @@ class RowCell:
                 track = pads.get(column) if lower and upper else pads.get(("n" if lower else "p", column))
                 pad = self.track(track)
                 bottom = self.band("n", lower.width)[0] - extension if lower else None
+                # A pad under a narrow nmos reaches a Metal2 line at that height.
+                if lower and pad is not None and pad < self.band("n", lower.width)[0]:
+                    bottom = pad - t.contact / 2 - t.poly_over_contact
                 top = self.band("p", upper.width)[1] + extension if upper else None
                 # A gate of one row reaches into the gap as far as its contact.
                 reach = t.contact / 2 + t.poly_over_contact
@@ -280,6 +283,20 @@ class RowCell:
         for y in (low, high):
             self.via1(x, y)
         self.shape("Metal2", x - half, min(low, high) - end, x + half, max(low, high) + end)
+
+    def bar(self, net, columns, y, pin=False):
+        """A Metal2 line along the row at height y, with one Via1 down to the Metal1 at each column."""
+        t = self.t
+        half, end = self.rules["Mn.a"] / 2, t.via1 / 2 + self.rules["V1.c1"]
+        for column in columns:
+            self.via1(self.column(column), y)
+        left, right = self.column(min(columns)) - end, self.column(max(columns)) + end
+        self.shape("Metal2", left, y - half, right, y + half)
+        if pin:
+            self.shape("Metal2.pin", left, y - half, right, y + half)
+            self.pins.setdefault(net, []).append((left, y - half, right, y + half))
+            x = self.column(min(columns))
+            self.cell.shapes(self.layout.layer(*self.rules.layer("Metal2.text"))).insert(db.Text(net, nm(x), nm(y)))
 
     def check(self):
         """Metal1 pieces below M1.d; the kit's deck would find them too, but later and far from the cause."""

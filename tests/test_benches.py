@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -6,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from heavyoxide import benches
-from heavyoxide.benches import BenchError, held, keeper_vectors, post, share_vectors, worst
+from heavyoxide import benches, build
+from heavyoxide.benches import (ALL_HIGH, ALL_LOW, SERIES_NODE_PAIR, BenchError, held, keeper_vectors, post,
+                                share_vectors, worst)
 from heavyoxide.rules import KIT, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
+NORA = "hvd_and8_nora"
 
 
 def run_text(kind, values, count=None):
@@ -27,7 +30,8 @@ def test_keeper_vectors_hold_a_node_and_include_every_input_low():
     carry = [state for name, state in vectors if name == "hvd_carry"]
     assert {pin: 0 for pin in carry[0]} in carry
     # A=1 B=1 with no carry in raises C1O and holds C0O
-    assert held("hvd_carry", {"A": 1, "A_N": 0, "B": 1, "B_N": 0, "C0I": 0, "C1I": 0}) == ["C0O"]
+    state = {"A": 1, "A_N": 0, "B": 1, "B_N": 0, "C0I": 0, "C1I": 0}
+    assert [node.output for node in held("hvd_carry", state)] == ["C0O"]
 
 
 def test_share_pairs_cover_every_first_cycle():
@@ -36,12 +40,105 @@ def test_share_pairs_cover_every_first_cycle():
     assert len(firsts) == 12 and all(held("hvd_sum", second) for _, second in pairs)
 
 
-def test_every_measured_output_is_printed_once():
+@pytest.mark.parametrize("cells", [None, [NORA]])
+def test_every_measured_output_is_printed_once(cells):
     for name, (write, kind) in benches.DECKS.items():
-        text = write()
+        text = write(cells)
         count = int(re.search(r'held_outputs = (\d+)', text)[1])
         assert len(re.findall(rf'echo "{kind}_', text)) == count
         assert len(re.findall(r'echo "droop_', text)) == count
+
+
+def committed_cells():
+    text = (ROOT / "benches/share.sp").read_text()
+    return [name for name in benches.DYNAMIC if f" {name}\n" in text]
+
+
+def test_default_decks_are_the_committed_ones(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "DRAWN", committed_cells())
+    assert benches.main(["write", "--out", str(tmp_path)]) == 0
+    for bench in benches.DECKS:
+        assert (tmp_path / f"{bench}.sp").read_text() == (ROOT / f"benches/{bench}.sp").read_text()
+
+
+def test_default_decks_hold_only_drawn_cells(monkeypatch):
+    monkeypatch.setattr(build, "DRAWN", [name for name in build.DRAWN if name != NORA])
+    assert NORA not in benches.keeper_deck() and NORA not in benches.share_deck()
+    monkeypatch.setattr(build, "DRAWN", [*build.DRAWN, NORA])
+    assert NORA in benches.keeper_deck()
+
+
+# STATED LISTS OF hvd_and8_nora
+def nora(bits):
+    return {f"V{bit}": int(value) for bit, value in enumerate(bits)}
+
+
+def test_nora_share_list_is_stated():
+    pairs = [(first, second) for name, first, second in share_vectors([NORA])]
+    assert len(pairs) == 961
+    assert SERIES_NODE_PAIR == (nora("11111111"), nora("00001111")) and SERIES_NODE_PAIR in pairs
+    seconds = [second for _, second in pairs]
+    assert nora("00000000") in seconds and nora("11110110") in seconds
+    assert nora("01100010") not in seconds and nora("11111111") not in seconds
+    assert (nora("00001111"), nora("00000000")) in pairs and (nora("01100010"), nora("00000000")) not in pairs
+
+
+def test_nora_keeper_list_is_stated():
+    states = [state for name, state in keeper_vectors([NORA])]
+    assert len(states) == 31 and states[0] == ALL_LOW
+    assert nora("11110000") in states and nora("10101111") in states
+    assert nora("01100010") not in states and ALL_HIGH not in states
+
+
+def test_nora_nodes_hold_by_nibble():
+    assert [node.net for node in held(NORA, nora("11110000"))] == ["xb", "Y"]
+    assert [node.net for node in held(NORA, nora("11111110"))] == ["xb", "Y"]
+    assert held(NORA, ALL_HIGH) == [] and len(held(NORA, ALL_LOW)) == 3
+
+
+def test_inner_holds_are_probed_in_the_free_copy(tmp_path):
+    assert benches.main(["write", "--cells", NORA, "--out", str(tmp_path)]) == 0
+    text = (tmp_path / "share.sp").read_text()
+    holds = re.findall(r"(?m)^VK(\d+) x(\d+)\.(\w+) 0 (\S+)$", text)
+    assert len(holds) == int(re.search(r'inner_holds = (\d+)', text)[1]) == 33
+    for number, instance, net, level in holds:
+        assert number == instance and level == {"ka": "{vdd}", "kb": "{vdd}", "yn": "0"}[net]
+        assert re.search(rf"(?m)^meas tran probe\w+ FIND v\(x{int(number) - 1}\.{net}\) ", text)
+    assert "VK" not in (tmp_path / "keeper.sp").read_text()
+
+
+# FULL PAIR LIST OF ONE CELL
+def test_pair_decks_split_the_full_list():
+    decks = benches.pair_decks(NORA, 20000)
+    instances = [re.findall(r"(?m)^X(\d+) ", deck) for deck in decks]
+    assert [len(found) for found in instances] == [20000, 20000, 20000, 5280]
+    assert [int(found[0]) for found in instances] == [0, 20000, 40000, 60000]
+    assert all("EVALUATION" not in deck and "evaluations" not in deck for deck in decks)
+
+
+def posted(tag, out, droop):
+    return f"worst output: {tag}\nout_max_pct = {out}\nnode_droop_max_pct = {droop}\n"
+
+
+def test_combine_names_the_worst_pair():
+    pairs = benches.full_pairs(NORA)
+    texts = [posted("7_y", 1.5, 30.0), posted("40001_xa", 6.25, 12.0), posted("20002_y", 2.0, 44.0),
+             posted("65000_xb", 0.5, 3.0)]
+    text = benches.combine(NORA, 20000, texts)
+    _, first, second = pairs[40001]
+    assert text.startswith(f"worst pair: 40001_xa: {benches.describe(first)}, then {benches.describe(second)}\n")
+    assert "out_max_pct = 6.25\n" in text and "node_droop_max_pct = 44\n" in text
+
+
+@pytest.mark.parametrize("texts, says", [
+    ([posted("7_y", 1.5, 3.0)] * 4, "one from each deck"),
+    ([posted("7_y", 1.5, 3.0)], "1 results for the 4 decks"),
+    ([posted("7_y", 1.5, 3.0), posted("20001_y", "1.5V", 3.0), posted("40001_y", 1, 1), posted("60001_y", 1, 1)],
+     "no numbers"),
+])
+def test_combine_refuses_missing_or_foreign_results(texts, says):
+    with pytest.raises(BenchError, match=says):
+        benches.combine(NORA, 20000, texts)
 
 
 # POST
@@ -99,6 +196,7 @@ def run_case(tmp_path, deck, files, names):
     result = subprocess.run(["ngspice", "-b", str(ROOT / "tests/cases" / deck)], cwd=tmp_path,
                             env=dict(os.environ, PDK=KIT), capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    (tmp_path / "run.log").write_text(result.stdout)
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout)}
     assert set(names) <= set(found), result.stdout[-2000:]
     return found
@@ -190,3 +288,73 @@ def test_share_post_prints_the_keeper_figures(tmp_path):
     assert "keeper_ratio_max = 0.2\n" in printed and "keeper_slowdown_max_pct = 6.5\n" in printed
     (tmp_path / "run.log").write_text(run_text("hold", {"0_y": 0.002}) + effect_text({"1_y": 0.2}, {"1_y": 6.5}))
     assert "keeper_ratio" not in post("keeper", tmp_path)
+
+
+# POST OF hvd_and8_nora: Y rises, xa and xb count by their own droop
+def nora_text(glitches, droops, probes=None):
+    lines = [f"glitch_{tag} = {value}" for tag, value in glitches.items()]
+    lines += [f"droop_{tag} = {value}" for tag, value in droops.items()]
+    lines.append(f"held_outputs = {len(glitches)}")
+    lines += [f"ratio_{tag} = {value}" for tag, value in {"9_xa": 0.2, "11_y": 0.35}.items()]
+    lines += [f"slowdown_{tag} = {value}" for tag, value in {"9_xa": 4.0, "11_y": 41.0}.items()]
+    lines += [f"probe_{tag} = {value}" for tag, value in (probes or {"9_xa": 3.3, "11_y": 0.0}).items()]
+    lines += ["evaluations = 2", "inner_holds = 2"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [("0_y", "0_xa"), ("0_xa", "0_y")])
+def test_rising_node_is_picked_in_either_order(order, tmp_path):
+    glitches, droops = {"0_y": 6.5, "0_xa": 2.25}, {"0_y": 7.0, "0_xa": 9.5}
+    text = nora_text({tag: glitches[tag] for tag in order}, {tag: droops[tag] for tag in order})
+    (tmp_path / "run.log").write_text(text)
+    printed = post("share", tmp_path)
+    assert "worst output: 0_y\nout_max_pct = 6.5\nnode_droop_max_pct = 9.5\n" in printed
+    assert "largest keeper slowdown: 11_y\nkeeper_slowdown_max_pct = 41\n" in printed
+
+
+@pytest.mark.parametrize("text, says", [
+    (nora_text({"0_y": 6.5}, {"0_y": 7.0, "0_xa": 9.5}).replace("held_outputs = 1", "held_outputs = 2"),
+     "1 out figures for 2"),
+    (nora_text({"0_y": 6.5, "0_xa": 2.25}, {"0_y": 7.0, "0_xa": 9.5}).replace("glitch_0_y = 6.5", "glitch_0_y = 6,5"),
+     "no number"),
+    (nora_text({"0_y": 6.5}, {"0_y": 7.0}, {"9_xa": 3.3, "11_y": ""}), "1 probe figures for 2 inner holds"),
+    (nora_text({"0_y": 6.5}, {"0_y": 7.0}, {"9_xa": 3.3, "11_y": "0.0V"}), "no number"),
+])
+def test_nora_run_with_missing_or_garbled_figure_fails(text, says, tmp_path):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(BenchError, match=says):
+        post("share", tmp_path)
+
+
+# RUN: a few vectors of the share bench of hvd_and8_nora on its schematic at tt
+def test_nora_share_vectors_run_on_the_schematic(tmp_path):
+    mirror = (ALL_HIGH, dict(ALL_HIGH, V4=0, V5=0, V6=0, V7=0))
+    pairs = [(NORA, *SERIES_NODE_PAIR), (NORA, *mirror), (NORA, ALL_HIGH, ALL_LOW)]
+    deck = benches.share_text(pairs, [(NORA, ALL_HIGH, benches.evaluating(NORA, ALL_HIGH))])
+    body = deck.split("\n", 1)[1].replace("\n.end\n", "\n")
+    files = {f"{NORA}.cdl": open_schematic(NORA, [], []), "share.sp": body}
+    found = run_case(tmp_path, f"{NORA}_share.sp", files, ["held_outputs", "evaluations", "inner_holds"])
+    assert (found["held_outputs"], found["evaluations"], found["inner_holds"]) == (7, 3, 3)
+    post("share", tmp_path)
+    figures = {name: value for name, value in found.items()
+               if name.startswith(("glitch_", "droop_", "ratio_", "slowdown_", "probe_"))}
+    assert len(figures) == 2 * 7 + 3 * 3 and all(math.isfinite(value) for value in figures.values())
+    assert found["glitch_0_y"] < 10
+    ratios = [value for name, value in figures.items() if re.fullmatch(r"ratio_\d+_y", name)]
+    assert len(ratios) == 1 and 0 < ratios[0] < 1
+
+
+# A measure that fails must leave its figure empty, never the figure of the instance before it
+def test_failed_measure_prints_no_stale_figure(tmp_path):
+    pairs = [(NORA, *SERIES_NODE_PAIR), (NORA, ALL_HIGH, ALL_LOW)]
+    deck = benches.share_text(pairs, None)
+    body = deck.split("\n", 1)[1].replace("\n.end\n", "\n")
+    assert "v(x1.xa)" in body
+    body = body.replace("v(x1.xa)", "v(x1.nosuch)")
+    files = {f"{NORA}.cdl": open_schematic(NORA, [], []), "share.sp": body}
+    found = run_case(tmp_path, f"{NORA}_share.sp", files, ["held_outputs", "glitch_0_xa"])
+    assert math.isfinite(found["glitch_0_xa"])
+    log = (tmp_path / "run.log").read_text()
+    assert re.search(r"(?m)^droop_1_xa = $", log)
+    with pytest.raises(benches.BenchError, match="4 out figures for 5 held outputs"):
+        post("share", tmp_path)

@@ -8,6 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..build import DRAWN
 from ..liberty import CellView, library_text
 from .cells import CELLS, CellError, dynamic_arcs, dynamic_constraints, ports, static_arcs
 from .measure import MeasureError
@@ -111,7 +112,7 @@ def describe(subject):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterises the cells into Liberty at every corner.")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("cells", nargs="*", default=[name for name in CELLS if name in DRAWN])
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--work", default="build/characterize")

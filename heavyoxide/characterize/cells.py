@@ -209,6 +209,7 @@ def carry_legal(state):
 
 CARRY_INPUTS = ["A", "A_N", "B", "B_N", "C0I", "C1I", "EVAL"]
 PRECHARGED = {"A": 0, "A_N": 1, "B": 0, "B_N": 1, "C0I": 0, "C1I": 0}
+NORA = [f"V{bit}" for bit in range(8)]
 
 CELLS = {
     "hvd_pch": Cell(
@@ -238,6 +239,14 @@ CELLS = {
         leakage=[("!EVAL & !A & !B & !C & !D", {"EVAL": 0, "A": 0, "B": 0, "C": 0, "D": 0}, ()),
                  ("EVAL & A & B & C & !D", {"EVAL": 0, "A": 1, "B": 1, "C": 1, "D": 0}, (("EVAL", 1),)),
                  ("EVAL & A & B & C & D", {"EVAL": 0, "A": 1, "B": 1, "C": 1, "D": 1}, (("EVAL", 1),))]),
+    "hvd_and8_nora": Cell(
+        name="hvd_and8_nora", inputs=[*NORA, "EVAL"], outputs=["Y"],
+        functions={"Y": "EVAL & V0 & V1 & V2 & V3 & V4 & V5 & V6 & V7"}, precharge="EVAL",
+        leakage=[("!EVAL & !V0 & !V1 & !V2 & !V3 & !V4 & !V5 & !V6 & !V7", dict.fromkeys([*NORA, "EVAL"], 0), ()),
+                 ("EVAL & V0 & V1 & V2 & V3 & V4 & V5 & V6 & !V7", dict(dict.fromkeys(NORA[:7], 1), V7=0, EVAL=0),
+                  (("EVAL", 1),)),
+                 ("EVAL & V0 & V1 & V2 & V3 & V4 & V5 & V6 & V7", dict(dict.fromkeys(NORA, 1), EVAL=0),
+                  (("EVAL", 1),))]),
     "hvd_cvalid": Cell(
         name="hvd_cvalid", inputs=["C0", "C1"], outputs=["V"], functions={"V": "C0 | C1"},
         leakage=[("!C0 & !C1", {"C0": 0, "C1": 0}, ()), ("C0 & !C1", {"C0": 1, "C1": 0}, ()),

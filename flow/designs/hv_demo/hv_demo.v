@@ -6,12 +6,13 @@
 // onto a dual-rail pair by two hvd_pch, which hold it low in precharge. The carry ripples
 // through four hvd_carry; each hvd_sum takes its bit's carry in pair. Each bit's hvd_cvalid
 // raises its V once the bit's carry out is known, and hvd_and4_domino raises DONE when all four are.
-module hv_demo (REQ, RDY, A, A_N, B, B_N, CI, CI_N, S, C0O, C1O, DONE);
+// hvd_and8_nora raises DONE8 on the same condition, each V driving one input of each of its nibbles.
+module hv_demo (REQ, RDY, A, A_N, B, B_N, CI, CI_N, S, C0O, C1O, DONE, DONE8);
   input REQ, RDY;
   input [3:0] A, A_N, B, B_N;
   input CI, CI_N;
   output [3:0] S;
-  output C0O, C1O, DONE;
+  output C0O, C1O, DONE, DONE8;
 
   wire eval;
   wire [4:0] c0, c1;
@@ -48,6 +49,8 @@ module hv_demo (REQ, RDY, A, A_N, B, B_N, CI, CI_N, S, C0O, C1O, DONE);
   hvd_cvalid valid2 (.C0(c0[3]), .C1(c1[3]), .V(v[2]));
   hvd_cvalid valid3 (.C0(c0[4]), .C1(c1[4]), .V(v[3]));
   hvd_and4_domino done (.A(v[0]), .B(v[1]), .C(v[2]), .D(v[3]), .EVAL(eval), .Y(DONE));
+  hvd_and8_nora done8 (.V0(v[0]), .V1(v[1]), .V2(v[2]), .V3(v[3]), .V4(v[0]), .V5(v[1]), .V6(v[2]), .V7(v[3]),
+                       .EVAL(eval), .Y(DONE8));
 
   // CARRY OUT
   assign C0O = c0[4];

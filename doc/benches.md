@@ -8,6 +8,9 @@ Two ngspice decks hold the dynamic cells to the locked rows keeper_hold and char
 | hvd_carry | x0 behind C0O, x1 behind C1O |
 | hvd_sum | x behind S |
 | hvd_and4_domino | x behind Y |
+| hvd_and8_nora | xa and xb, which drive the p-stage directly, and Y, the p-dynamic node itself |
+
+Each node has a sense. The x nodes of the domino cells, and xa and xb of hvd_and8_nora, are precharged high and fail by falling. Y of hvd_and8_nora is predischarged low and fails by rising, so its hold, glitch and droop are measured upward from 0 V. xa and xb have no output inverter, because they are the outputs of their n-stages, and their own fall counts as the stage output's glitch in the out figures.
 
 ## keeper (keeper_hold)
 
@@ -27,9 +30,15 @@ Two cycles of 10 ns, EVAL high from 1 to 6 ns of each. A, A_N, B and B_N move at
 | share.out_max_pct | the largest rise of a held output above its level at the start of the second evaluate, as a share of VDD (judged, at most 10) |
 | share.node_droop_max_pct | the largest fall of a held dynamic node in the second evaluate, as a share of VDD (datasheet) |
 
+### hvd_and8_nora
+
+Its share vectors are a stated list and not every pair of its 256 input states, which would be 65,280 instances. Every first vector that completes the cell (all eight high) or leaves exactly one nibble complete runs before every second vector that completes exactly one nibble, from either side, and before the all-low vector: 31 by 31 pairs. The list holds the pair of finding 15 by name, a completed cycle and then V4 to V7 high with V0 to V3 low, where nibble B, whose pmos sits next to Y, completes while nibble A waits. Its keeper vectors are the all-low vector and every vector with exactly one nibble complete (31). The V inputs are driven as late inputs, like the carry ins.
+
+The full pair list is kept as a command that is not in CI. `bash study/and8_pairs.sh WORKERS` writes it as decks of 1,000 instances with `python -m heavyoxide.benches pairs`, runs them at tt on the netlist of `signoff extract` and prints the worst pair with `python -m heavyoxide.benches combine`.
+
 ### Keeper ratio and slowdown
 
-The share deck also runs every legal vector that evaluates a dynamic output twice, from static inputs at EVAL's first rise. In the second copy the measured output is held at VDD by a source, so its keeper stays off. Per output it prints the keeper ratio, one less the ratio of the slopes of x at VDD / 2 with and without the keeper, which is the keeper's current over the pull-down's there. It also prints the slowdown, the time from EVAL at half VDD to x at half VDD with the keeper, over the same time without it, less one. The post step prints the largest of each.
+The share deck also runs every legal vector that evaluates a dynamic node twice, from static inputs at EVAL's first rise. In the second copy the node's keeper is held off. For the domino cells the output is held at VDD by a source. The keeper gates of hvd_and8_nora are inner nets (ka, kb and yn), so a source holds the net itself, through the name that ngspice gives it inside the instance (x12.ka). A misspelt net would become a new node of its own and hold nothing, so the free copy measures the same net, and a net that the netlist lacks fails the run. Per output it prints the keeper ratio, one less the ratio of the slopes of x at VDD / 2 with and without the keeper, which is the keeper's current over the pull-down's there. It also prints the slowdown, the time from EVAL at half VDD to x at half VDD with the keeper, over the same time without it, less one. The post step prints the largest of each.
 
 | figure | meaning |
 |---|---|

@@ -176,6 +176,40 @@ The last stage of the completion tree, Y = EVAL & A & B & C & D: a footed domino
 
 The cell is 16 sites (7.68 um) wide. The stack nodes n1 to n4 are plain diffusion between gates, with no contact, so they hold little charge. In study/and4_share.sp at ss, on the schematic, the case of A low with B, C and D high in the first cycle and A, B and C high with D low in the second made x fall by 6.7 % and Y rise by 0.34 % of VDD, and Y rose 413 ps after the inputs into 10 fF. The keeper is the half keeper of the other dynamic cells, the narrowest and longest pmos of the template.
 
+## hvd_and8_nora
+
+The NORA stage of the completion tree, Y = EVAL & V0 & ... & V7. Two footed n-dynamic stages, one per nibble, are precharged high while EVAL is low and pull their dynamic node low when all four of their inputs are high (xa for V0 to V3, xb for V4 to V7). The nodes drive a p-dynamic stage of two series pmos, VDD to MPA (gate xa) to m to MPB (gate xb) to Y, so Y is itself the p-dynamic node and the output. Y and the series node m are predischarged while EVAL is low through an inverted EVAL (eb), and Y rises once both nibbles are complete. Its inputs are the C_valid lines of a tile, which rise during evaluate, so the cell has no setup or hold.
+
+| pin | direction | function |
+|---|---|---|
+| V0 to V7 | input | completion inputs, low in precharge, rise during evaluate |
+| EVAL | input | precharge when low, evaluate when high; a Metal2 line along the cell at the height of the EVAL track |
+| Y | output | EVAL & V0 & ... & V7 |
+| VDD, VSS | supply | 3.3 V |
+
+| device | role | W (um) | L (um) |
+|---|---|---|---|
+| MPREA, MPREB | precharge of xa and xb | 1.00 | 0.45 |
+| MKEEPA, MKEEPB | half keepers of xa and xb, gates ka and kb | 0.30 | 0.58 |
+| MKAP, MKBP | keeper gate inverters, pmos | 1.00 | 0.45 |
+| MKAN, MKBN | keeper gate inverters, nmos | 0.60 | 0.45 |
+| MA0 to MA3, MB0 to MB3 | inputs, V0 and V4 next to xa and xb | 1.40 | 0.45 |
+| MFOOTA, MFOOTB | feet, gate EVAL | 1.40 | 0.45 |
+| MPA, MPB | p-stage, gates xa and xb | 2.40 | 0.45 |
+| MDISY | predischarge of Y, gate eb | 1.00 | 0.45 |
+| MDISM | predischarge of m, gate eb | 0.60 | 0.45 |
+| MKEEPY1 to MKEEPY3 | keeper of Y, a stack of three, gate yn | 0.30 | 0.58 |
+| MYP, MYN | keeper gate inverter of Y | 1.00, 0.60 | 0.45 |
+| MEP, MEN | EVAL inverter onto eb | 1.00, 0.60 | 0.45 |
+
+The n-stages take the half keeper of the other dynamic cells. Their nodes have no inverter of their own on the way out, because they drive the p-stage directly, so each carries a small inverter for its keeper gate.
+
+The keeper of Y is a stack of three long nmos. A single 0.30 by 0.58 um nmos carries more than half the current of the two series pmos and slows Y by about 40 % (finding 12 of the shared design review). In study/and8_nora.sp on the schematic, with 5 fF on Y, the stack of three slows the rise of Y, counted from xa falling, by 13.0 % at tt, 11.8 % at ss and 14.3 % at ff against a copy with yn held low. A stack of two gave 17.3 % at tt.
+
+The series node m is predischarged with Y. Without it, a completed cycle leaves m near VDD, and when the next cycle completes nibble B first (MPB next to Y) while nibble A waits, m shares its charge onto Y (finding 15). With the predischarge, m and Y start every evaluate at 0 V.
+
+The cell is 60 sites (28.80 um) wide. Nibble B sits at the left with its foot at column 2, nibble A at the right with its foot at column 58, and the p-stage, the EVAL inverter and the keeper of Y lie between them. The three gap tracks are taken by the input pads, xb and xa (high), the keeper gates kb, ka and the output Y (mid), and eb and yn (low). Because every gap track is busy somewhere, EVAL runs on Metal2 at the height of its Metal3 track, with a Via1 onto each EVAL gate, and xb and xa reach the gates of MPB and MPA over Metal2 along the top of the pmos. The EVAL inverter is 0.60 um wide, which leaves room for its poly contact under the nmos, right on the EVAL line. The Metal2 is in the LEF's obstructions.
+
 ## hv_tap
 
 The tap cell ties the NWell to VDD and the substrate to VSS and holds no device. It is 1.92 um wide, so its NWell tie lies NW.e1 inside the well at either end of a row. Each tie fills its band with a column of contacts strapped to its rail. The substrate tie has its own pSD. pSD covers the upper half of the tap like any other cell, with a hole pSD.d1 wider than the NWell tie on every side. One hv_tap stands at each end of every row.
