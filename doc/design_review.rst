@@ -389,7 +389,7 @@ hvd_and8_nora was drawn after the later review of the plan. Its p-stage carries 
      - The p-stage of hvd_and8_nora shares charge onto its own output. After a completed cycle the node m between the two series pmos rests near VDD, because nothing discharges it. In the next evaluate nibble B, whose pmos MPB sits next to Y, completes while nibble A waits, and m shares about 2.5 fF onto about 5 fF at Y, which rises to about a third of VDD against the locked 10 %.
      - serious
      - MDISM predischarges m with Y while EVAL is low, so both start every evaluate at 0 V. The share list of the cell holds that pair by name (a completed cycle, then V4 to V7 high with V0 to V3 low).
-     - charge_share on hvd_and8_nora at every corner, with the pair in the stated list (Keeper and charge-sharing benches, section hvd_and8_nora).
+     - charge_share on hvd_and8_nora at every corner, with the pair in the stated list: Y rises by 0.30, 0.42 and 0.23 % of VDD at tt, ss and ff. study/and8_series_node.sh runs the pair on the extracted cell without MDISM, where Y rises by about 3 % at every corner, short of the estimate, so charge_share would not catch the missing predischarge (Cells, section hvd_and8_nora).
    * - 48
      - A share or keeper deck printed a stale figure where a measure failed. Every instance reused the vectors glitch, droop, hold, ratio and slowdown, so a failed measure left the previous instance's value in place, and the post step read it as a number.
      - serious

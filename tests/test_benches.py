@@ -358,3 +358,15 @@ def test_failed_measure_prints_no_stale_figure(tmp_path):
     assert re.search(r"(?m)^droop_1_xa = $", log)
     with pytest.raises(benches.BenchError, match="4 out figures for 5 held outputs"):
         post("share", tmp_path)
+
+
+# HAND CHECK: keeper slowdown of the rising node Y of hvd_and8_nora, from the currents into Y
+# The delay runs from xb at VDD / 2 to Y at VDD / 2, so the n-stages, alike in both copies, stay out of it.
+def test_rising_keeper_slowdown_agrees_with_the_currents(tmp_path):
+    cell = open_schematic(NORA, [], [])
+    bare = open_schematic(NORA, ["MKEEPY1", "MKEEPY2", "MKEEPY3"], []).replace(NORA, f"{NORA}_bare")
+    found = run_case(tmp_path, f"{NORA}_keeper_currents.sp", {f"{NORA}.cdl": cell, f"{NORA}_bare.cdl": bare},
+                     ["slowdown"])
+    hand = 100 * (integral(tmp_path / "keeper.txt") / integral(tmp_path / "bare.txt") - 1)
+    assert found["slowdown"] > 0 and hand > 0
+    assert found["slowdown"] == pytest.approx(hand, rel=SLOWDOWN_BAND)

@@ -32,5 +32,5 @@ The library is signed off by the command `signoff`, which this project needs but
 | benches/ | keeper and charge-sharing decks of the dynamic cells, written by heavyoxide/benches.py and run by signoff |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | tests/ | unit tests, test inputs written here (cases/), files taken from elsewhere (fixtures/) and planted faults (faults/) |
-| study/ | ngspice decks of the sizing study of the central cells, on the schematics and on the extracted cells |
+| study/ | ngspice decks of the sizing studies, on the schematics and on the extracted cells, and the runs of hvd_and8_nora kept out of CI (the full share pair list, the series node without its predischarge) |
 | doc/ | template, cells, characterisation, benches, tiles, routed block, results and design review |

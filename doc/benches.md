@@ -23,7 +23,7 @@ The deck precharges for 1 us and then holds EVAL high for 1 ms, at 125 C on ever
 
 ## share (charge_share)
 
-Two cycles of 10 ns, EVAL high from 1 to 6 ns of each. A, A_N, B and B_N move at 8 ns, in precharge. The carry ins, and every input of hvd_and4_domino, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The deck runs every legal first vector before every legal second vector that holds a node high: 482 instances with hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
+Two cycles of 10 ns, EVAL high from 1 to 6 ns of each. A, A_N, B and B_N move at 8 ns, in precharge. The carry ins, and every input of hvd_and4_domino and hvd_and8_nora, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The deck runs every legal first vector before every legal second vector that holds a node high (482 instances up to hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate), and the stated list of hvd_and8_nora (961 instances, section hvd_and8_nora). The run ends with the second evaluate, at 16 ns, where the last measure is taken. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
 
 | figure | meaning |
 |---|---|
@@ -49,16 +49,29 @@ All pairs are run because a shorter list missed cases. A first cycle without a c
 
 ## Results
 
-From the CI run of 1080458 on six cores, on a clean clone (signoff run, spec check, the post step's output of each run). No simulation sets `rshunt` (Characterisation).
+From `signoff run --only spec` on the working tree just before commit 0962f74, whose decks still ran on to 20 ns. The committed decks end at 16 ns, and on 100 share instances of hvd_and8_nora both gave the same figures to the last digit. No simulation sets `rshunt` (Characterisation).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| keeper.out_max_pct (125 C) | 0.0021 | 0.0020 | 0.0020 |
-| keeper.node_droop_max_pct (125 C) | 0.0030 | 0.0033 | 0.0037 |
+| keeper.out_max_pct (125 C) | 0.0072 | 0.0086 | 0.0079 |
+| keeper.node_droop_max_pct (125 C) | 0.0072 | 0.0086 | 0.0079 |
 | share.out_max_pct | 6.85 | 9.16 | 5.60 |
 | share.node_droop_max_pct | 41.7 | 43.2 | 39.2 |
-| share.keeper_ratio_max | 0.43 | 0.38 | 0.38 |
-| share.keeper_slowdown_max_pct | 9.7 | 8.5 | 12.6 |
+| share.keeper_ratio_max | 0.41 | 0.37 | 0.40 |
+| share.keeper_slowdown_max_pct | 10.5 | 8.9 | 12.6 |
+
+The keeper rows are now set by hvd_and8_nora, whose xb and Y move by at most 0.009 % of VDD through the 1 ms, against 0.002 % for the domino cells. The share rows are still set by hvd_carry, as below. The largest slowdown at tt and ss is xb of hvd_and8_nora (10.5 % and 8.9 %), and at ff C0O of hvd_carry (12.6 %).
+
+| hvd_and8_nora | tt | ss | ff |
+|---|---|---|---|
+| largest fall of xa, % of VDD | 5.37 | 5.71 | 4.63 |
+| largest fall of xb | 4.63 | 4.78 | 3.74 |
+| largest rise of Y | 0.88 | 0.53 | 0.94 |
+| rise of Y, pair of finding 15 | 0.30 | 0.42 | 0.23 |
+| keeper ratio of xa, xb, Y | 0.19, 0.30, 0.37 | 0.28, 0.17, 0.37 | 0.27, 0.33, 0.40 |
+| keeper slowdown of xa, xb, Y, % | 9.6, 10.5, 6.7 | 8.6, 8.9, 5.8 | 12.4, 12.0, 7.4 |
+
+xa's worst is V0 low with the rest high, then V0 to V2 high with V3 low while nibble B completes. The first cycle leaves the three stack nodes under V1 to V3 discharged, and V0 joins them to xa in the second. Y's worst at ss is V1 and V3 low with the rest high, then nibble A complete and nibble B all low. MPA opens, m rises from its predischarge to VDD, and Y follows it through the capacitance of the closed MPB.
 
 The keeper holds every node with a wide margin. Through 1 ms at 125 C no held node falls by more than 0.14 mV. Charge sharing is the tighter row, with 0.84 points left at ss. The worst case at every corner is x1 of hvd_carry: A=0 and B=1 in the first cycle discharge t and rb through MPAN, MB and the foot. A=0 and B=0 with the carry in on C1I in the second cycle then join x1 to both of them, with no path to ground. x1 falls by 43 % of VDD, and the keeper restores it before C1O rises past 9.2 %. The mirror case on x0 (A=1, B=0, then A=1, B=1 with C0I) comes second, at 8.7 % at ss. hvd_sum's worst is 4.2 % at ss, hvd_pch's 0.3 % and hvd_and4_domino's 0.29 %, where x falls by at most 4.4 %. Its stack nodes are bare diffusion between gates. In the keeper bench, hvd_and4_domino's held output stays under 0.0015 % of VDD.
 
@@ -93,8 +106,9 @@ The tests compare each kind of figure that the benches print with a hand calcula
 | droop of x in hvd_pch without its keeper, tt, 125 C, 10 us | tests/cases/hvd_pch_keeperless.sp | 0.102 V | leakage x time / capacitance = 84.5 pA x 10 us / 7.65 fF = 0.110 V | 30 % |
 | x1 of hvd_carry without keepers sharing with t and rb, tt | tests/cases/hvd_carry_share.sp | 1.92 V | (x1 - t before) x C_int / (C_x1 + C_int) = 3.92 V x 9.40 / (7.07 + 9.40) = 2.24 V | 30 % |
 | keeper slowdown of x in hvd_pch, tt | tests/cases/hvd_pch_keeper_currents.sp | 7.17 % | integral of dV / I from VDD / 2 to VDD, with the keeper over without it, less one: 7.32 % | 30 % |
+| keeper slowdown of Y in hvd_and8_nora, tt, from xb at VDD / 2 | tests/cases/hvd_and8_nora_keeper_currents.sp | 10.7 % | integral of dV / I from 0 to VDD / 2, with the keeper stack over without it, less one: 11.6 % | 30 % |
 
-The leakage is the current that a source must supply to hold x at the droop's mean voltage. The slowdown's currents come from DC sweeps of a source holding x, in hvd_pch with and without its keeper. With the node's capacitance the same in both, the fall time goes as the integral of dV over the net current. The capacitances come from a known current drawn from the node (hvd_pch), or from the time a known current takes to carry each side through its own swing (hvd_carry). The sharing estimate is 17 % above the simulation. It leaves out the charge that the carry-in device's gate brings, and the capacitances that change with voltage. A factor of 2 in either figure falls outside the band.
+The rise of Y and its keeper's cost are measured upward, and the second slowdown check holds that sense: its currents are those that a source holding Y between 0 V and VDD / 2 takes from the p-stage, with and without the keeper stack. The rise and droop of Y have no hand check yet (signoff/pending). The leakage is the current that a source must supply to hold x at the droop's mean voltage. The slowdown's currents come from DC sweeps of a source holding x, in hvd_pch with and without its keeper. With the node's capacitance the same in both, the fall time goes as the integral of dV over the net current. The capacitances come from a known current drawn from the node (hvd_pch), or from the time a known current takes to carry each side through its own swing (hvd_carry). The sharing estimate is 17 % above the simulation. It leaves out the charge that the carry-in device's gate brings, and the capacitances that change with voltage. A factor of 2 in either figure falls outside the band.
 
 ## Faults
 
@@ -108,4 +122,8 @@ With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % o
 
 ## Cost
 
-The share deck holds 482 instances since hvd_and4_domino joined (240 of them its own). On one otherwise idle core, `signoff sim` of the share deck at ss took 346 s, and the keeper deck takes about 25 s per corner. The three corners of each run side by side. Both decks use KLU. On 80 share instances it gave the same figures as Sparse 1.3 in 31 s against 37 s. With Sparse 1.3, 80 instances had taken 2.4 times as long as 40, over the same time points.
+Every deck saves only the voltages that it measures. Without that, ngspice kept every node of the 1,541 share instances, about 3 GB, and its measures slowed with the number of stored vectors: on the share deck of hvd_and8_nora from the schematic at tt, 17 minutes of transient were followed by about 50 minutes of measures. On 100 of its instances the save cut the run from 88 s to 50 s with the same figures. Every computed figure also has a name of its own per instance. The decks had reused one name for every instance, so a failed measure left the previous instance's figure in place for the post step to read (design review, row 48).
+
+The share deck now holds 1,541 instances, 1,027 of them hvd_and8_nora's. In the spec run of the Results on four cores, each corner's share run took about 20 minutes, and the three ran side by side. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
+
+Before hvd_and8_nora the share deck held 482 instances (240 of them hvd_and4_domino's). On one otherwise idle core, `signoff sim` of that deck at ss took 346 s, and the keeper deck takes about 25 s per corner. The three corners of each run side by side. Both decks use KLU. On 80 share instances it gave the same figures as Sparse 1.3 in 31 s against 37 s. With Sparse 1.3, 80 instances had taken 2.4 times as long as 40, over the same time points.

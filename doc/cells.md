@@ -206,9 +206,13 @@ The n-stages take the half keeper of the other dynamic cells. Their nodes have n
 
 The keeper of Y is a stack of three long nmos. A single 0.30 by 0.58 um nmos carries more than half the current of the two series pmos and slows Y by about 40 % (finding 12 of the shared design review). In study/and8_nora.sp on the schematic, with 5 fF on Y, the stack of three slows the rise of Y, counted from xa falling, by 13.0 % at tt, 11.8 % at ss and 14.3 % at ff against a copy with yn held low. A stack of two gave 17.3 % at tt.
 
-The series node m is predischarged with Y. Without it, a completed cycle leaves m near VDD, and when the next cycle completes nibble B first (MPB next to Y) while nibble A waits, m shares its charge onto Y (finding 15). With the predischarge, m and Y start every evaluate at 0 V.
+The series node m is predischarged with Y. Without it, a completed cycle leaves m near VDD, and when the next cycle completes nibble B first (MPB next to Y) while nibble A waits, m shares its charge onto Y (finding 15). With the predischarge, m and Y start every evaluate at 0 V. On the extracted cell that pair lifts Y by 0.30 % of VDD at tt, 0.42 % at ss and 0.23 % at ff. `bash study/and8_series_node.sh` runs it again on a copy of the extracted netlist without MDISM: m then starts the second evaluate at 3.22 V at ss, above the 3.0 V supply, and Y rises by 3.03 % at tt, 3.04 % at ss and 2.85 % at ff. That is well below the third of VDD that the finding estimated, because MPB's own gate charge and the keeper stack take part of the step, but it is ten times the glitch with the predischarge.
 
-The cell is 60 sites (28.80 um) wide. Nibble B sits at the left with its foot at column 2, nibble A at the right with its foot at column 58, and the p-stage, the EVAL inverter and the keeper of Y lie between them. The three gap tracks are taken by the input pads, xb and xa (high), the keeper gates kb, ka and the output Y (mid), and eb and yn (low). Because every gap track is busy somewhere, EVAL runs on Metal2 at the height of its Metal3 track, with a Via1 onto each EVAL gate, and xb and xa reach the gates of MPB and MPA over Metal2 along the top of the pmos. The EVAL inverter is 0.60 um wide, which leaves room for its poly contact under the nmos, right on the EVAL line. The Metal2 is in the LEF's obstructions.
+The cell is 60 sites (28.80 um) wide. Nibble B sits at the left with its foot at column 2, nibble A at the right with its foot at column 58, and the p-stage, the EVAL inverter and the keeper of Y lie between them. The three gap tracks are taken by the input pads, xb and xa (high), the keeper gates kb, ka and the output Y (mid), and eb and yn (low). Because every gap track is busy somewhere, EVAL runs on Metal2 at the height of its Metal3 track, with a Via1 onto each EVAL gate, and xb and xa reach the gates of MPB and MPA over Metal2 along the top of the pmos. The EVAL inverter is 0.60 um wide, which leaves room for its poly contact under the nmos, right on the EVAL line. The Metal2 line of EVAL is its pin. The Metal2 of xa and xb and the jumpers over the gap tracks are in the LEF's obstructions.
+
+In the keeper and share benches on the extracted cell, the worst glitch of the cell is xa's own fall, 5.71 % of VDD at ss, for V0 low with the rest high and then V0 to V2 high with V3 low, while nibble B is complete. Y never rises by more than 0.94 % (ff). Through 1 ms at 125 C no node moves by more than 0.009 % of VDD. The keeper of Y slows its rise by 6.7 % at tt, 5.8 % at ss and 7.4 % at ff with 2 fF on Y (Keeper and charge-sharing benches, section Results).
+
+The Liberty gives the cell 0.563 ns from EVAL rising to Y at tt with 25 fF and 0.25 ns of slew, and 0.458 to 0.512 ns from the last V input, the V0 to V3 side being the slower. Its leakage is 3.0 to 3.6 pW at tt.
 
 ## hv_tap
 

@@ -36,6 +36,7 @@ A 4-bit dual-rail domino adder with its evaluate controller and completion, writ
 | S[3:0] | output | sum, low in precharge |
 | C0O, C1O | output | carry out, dual rail, both low in precharge |
 | DONE | output | high in evaluate once every bit's carry out is known, low in precharge |
+| DONE8 | output | as DONE, through hvd_and8_nora |
 | VDD, VSS | supply | 3.3 V, pins on Metal5 |
 
 | instance | cell | role |
@@ -46,10 +47,11 @@ A 4-bit dual-rail domino adder with its evaluate controller and completion, writ
 | sum0 to sum3 | hvd_sum | sum of each bit from its carry in pair |
 | valid0 to valid3 | hvd_cvalid | V of each bit from its carry out pair |
 | done | hvd_and4_domino | DONE = EVAL & V0 & V1 & V2 & V3 |
+| done8 | hvd_and8_nora | DONE8 = EVAL & V0 & ... & V3, each V on one input of each nibble |
 | taps and fill | hv_tap, hv_fill | inserted by the flow |
 
 The die is 58.56 by 70.56 um, and the core holds eight rows of 80 sites (38.40 by 47.04 um) from (10.08, 11.76) um, so the core's origin lies on both track grids and on whole rows.
 
-The bench (hv_demo_tb.v, `python -m heavyoxide.demo NETLIST`) runs the netlist with the cells' Verilog models in Icarus at zero delay. Through a four-phase cycle it checks all 512 operand pairs and carry ins in precharge, in evaluate and with RDY dropped during evaluate, and then that EVAL waits for a late RDY: 1,540 cases. In each it checks S, the carry out and DONE. It expects its results from the sum of the operands, not from the netlist. The tests run it on the written netlist, and `make flow` on the routed one. A planted fault, the carry rails of bit 2 swapped at its hvd_sum (tests/faults/demo_sum_rails.patch), is a [[fault]] entry that the bench must catch; that netlist still routes and matches its own layout.
+The bench (hv_demo_tb.v, `python -m heavyoxide.demo NETLIST`) runs the netlist with the cells' Verilog models in Icarus at zero delay. Through a four-phase cycle it checks all 512 operand pairs and carry ins in precharge, in evaluate and with RDY dropped during evaluate, and then that EVAL waits for a late RDY: 1,540 cases. In each it checks S, the carry out, DONE and DONE8. It expects its results from the sum of the operands, not from the netlist. The tests run it on the written netlist, and `make flow` on the routed one. A planted fault, the carry rails of bit 2 swapped at its hvd_sum (tests/faults/demo_sum_rails.patch), is a [[fault]] entry that the bench must catch; that netlist still routes and matches its own layout.
 
 Not checked here: timing (the block has no clock and the SDC no path constraint) and the block's function in ngspice. Slew and capacitance are held to the Liberty's limits by the flow's own reports, which signoff does not judge for a cell library.
