@@ -49,7 +49,7 @@ All pairs are run because a shorter list missed cases. A first cycle without a c
 
 ## Results
 
-From `signoff run --only spec` on the working tree just before commit 0962f74, whose decks still ran on to 20 ns. The committed decks end at 16 ns, and on 100 share instances of hvd_and8_nora both gave the same figures to the last digit. No simulation sets `rshunt` (Characterisation).
+From the CI run of 9729224 on two cores, on a clean clone (signoff run, spec check, the post step's output of each run). A `signoff run --only spec` just before 0962f74, whose decks still ran on to 20 ns instead of 16 ns, gave the same figures to the last digit. No simulation sets `rshunt` (Characterisation).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -116,7 +116,7 @@ The rise of Y and its keeper's cost are measured upward, and the second slowdown
 |---|---|---|
 | keeper of hvd_pch removed from layout and schematic alike (keeper_removed.patch) | spec:keeper_hold | caught at ff: Y reaches 33 % of VDD and x droops by 55 %. At tt and ss x droops by 30 % and 7 % and Y stays under 1.2 %. lvs passes, as meant. With the shunt, Y reached 66 % at ff. |
 | keeper gate contact of hvd_pch removed (keeper_contact.patch) | lvs:hvd_pch | caught |
-| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. Every run gives no value, because the net names of a cell that fails lvs are lost and the bench's probe of x names a net that no longer exists. No run fails to converge: ngspice finds no operating point for the floating keeper gate, and its transient start leaves the gate at 2.6 V at ss, 2.9 V at tt and 3.2 V at ff. |
+| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. Every run gives no value. In the runs of 1080458 the net names of a cell that fails lvs were lost, so the bench's probe of x named a net that no longer existed, and ngspice found no operating point for the floating keeper gate but its transient started with the gate at 2.6 V at ss, 2.9 V at tt and 3.2 V at ff. In the run of 9729224 the transient did not start at all (Transient op failed, timestep too small). |
 
 With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % of VDD through the 1 ms at 125 C at every corner, so the keeper, barely on, still holds x and the row would pass even with its probes. With the shunt, the gate rested at 0 V and the keeper was fully on. Where the floating gate settles is ngspice's choice, not the circuit's, so the entry stays a listed miss and lvs is the check that catches the fault.
 
@@ -124,6 +124,6 @@ With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % o
 
 Every deck saves only the voltages that it measures. Without that, ngspice kept every node of the 1,541 share instances, about 3 GB, and its measures slowed with the number of stored vectors: on the share deck of hvd_and8_nora from the schematic at tt, 17 minutes of transient were followed by about 50 minutes of measures. On 100 of its instances the save cut the run from 88 s to 50 s with the same figures. Every computed figure also has a name of its own per instance. The decks had reused one name for every instance, so a failed measure left the previous instance's figure in place for the post step to read (design review, row 48).
 
-The share deck now holds 1,541 instances, 1,027 of them hvd_and8_nora's. In the spec run of the Results on four cores, each corner's share run took about 20 minutes, and the three ran side by side. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
+The share deck now holds 1,541 instances, 1,027 of them hvd_and8_nora's. In a `signoff run --only spec` on four cores just before 0962f74, each corner's share run took about 20 minutes, and the three ran side by side. In the two-core CI run of 9729224 the spec check took 2,392 s. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
 
 Before hvd_and8_nora the share deck held 482 instances (240 of them hvd_and4_domino's). On one otherwise idle core, `signoff sim` of that deck at ss took 346 s, and the keeper deck takes about 25 s per corner. The three corners of each run side by side. Both decks use KLU. On 80 share instances it gave the same figures as Sparse 1.3 in 31 s against 37 s. With Sparse 1.3, 80 instances had taken 2.4 times as long as 40, over the same time points.

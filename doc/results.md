@@ -1,6 +1,6 @@
 # Results
 
-These are the results of two CI runs of commit 1080458 on clean clones with an empty HOME, started together on one eight-core machine: one restricted to two cores with taskset, the other to the six others. The two-core run gives the step times. The six-core run gives the figures, which the two-core run matched where both were read. No simulation of these runs sets `rshunt` (Characterisation), so every leakage figure below is that of the devices. The figures of the cells and the routed block are the same as in the runs of 7295be8, apart from the Liberty (section What the repair moved) and the keeper fault's figure.
+These are the results of the CI run of commit 9729224 on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, while the full share pair list of hvd_and8_nora ran on the six others (Keeper and charge-sharing benches, section hvd_and8_nora). It gives both the figures and the step times. No simulation sets `rshunt` (Characterisation). This landing adds hvd_and8_nora. Its other changes to the figures of the earlier cells come from the characteriser's longer set-up steps (section What the set-up step moved). The section What the repair moved is from the runs of 1080458 and is kept for its record of the shunt's removal.
 
 ## Sign-off
 
@@ -8,7 +8,7 @@ The verdict line of `signoff run signoff/hvlib.toml` was:
 
     SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
 
-lock and rebuilt passed. Every other check is open only for what is not built yet, each with its row in signoff/pending. routed passed for every drawn row cell and is open for the seven row cells not drawn yet. spec passed keeper_hold and charge_share. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults).
+lock and rebuilt passed. Every other check is open only for what is not built yet, each with its row in signoff/pending. routed passed for every drawn row cell and is open for the six row cells not drawn yet. spec passed keeper_hold and charge_share. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults).
 
 | cell | drc | lvs | pex | lef | original | logic (tt, ss, ff) | liberty | arcs |
 |---|---|---|---|---|---|---|---|---|
@@ -20,25 +20,26 @@ lock and rebuilt passed. Every other check is open only for what is not built ye
 | hvd_celem_a | pass | pass, 8 devices | pass | pass | pass | pass, 13 steps | pass | pass |
 | hvd_cvalid | pass | pass, 6 devices | pass | pass | pass | pass, 10 steps | pass | pass |
 | hvd_and4_domino | pass | pass, 9 devices | pass | pass | pass | pass, 53 steps | pass | pass |
+| hvd_and8_nora | pass | pass, 29 devices | pass | pass | pass | pass, 555 steps | pass | pass |
 
-Each logic step is judged against both the Verilog model and Liberty's function. Abutment passed on 136 side-by-side junctions in 16 rows of 5.88 um, with the eight drawn cells meeting themselves and each other in every flip. rebuilt held 22 committed views equal to the rebuilt ones, among them the three Liberty files, the eight Verilog models and the two bench decks.
+Each logic step is judged against both the Verilog model and Liberty's function. Abutment passed on 171 side-by-side junctions in 17 rows of 5.88 um, with the nine drawn cells meeting themselves and each other in every flip. rebuilt held 24 committed views equal to the rebuilt ones, among them the three Liberty files, the nine Verilog models and the two bench decks.
 
 ## Routed block
 
-hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block). signoff's routed check found every drawn row cell in the block as now drawn, no violation in the kit's KLayout deck, and 181 devices matching in lvs.
+hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block). signoff's routed check found every drawn row cell in the block as now drawn, no violation in the kit's KLayout deck, and 210 devices matching in lvs.
 
 | figure | value | hand check |
 |---|---|---|
 | die | 58.56 by 70.56 um, 4,132 um2 | |
 | core | 38.40 by 47.04 um, 1,806.3 um2, 8 rows of 80 sites | 80 x 0.48 by 8 x 5.88 |
-| logic cells | 16 instances, 920.1 um2 | 4 x 90.32 + 4 x 84.67 + 3 x 28.22 + 4 x 22.58 + 45.16 = 920.1 |
+| logic cells | 17 instances, 1,089.4 um2 | 4 x 90.32 + 4 x 84.67 + 3 x 28.22 + 4 x 22.58 + 45.16 + 169.34 = 1,089.4 |
 | taps | 23 hv_tap, 259.7 um2 | 23 x 11.29 |
-| fill | 222 hv_fill, 626.6 um2 | 222 x 2.82; cells, taps and fill together give the core's 1,806.3 |
-| utilisation | 50.9 % logic, 65.3 % with taps | |
-| devices in lvs | 181 | 4 x 18 + 4 x 14 + 2 x 6 + 8 + 4 x 6 + 9 |
+| fill | 162 hv_fill, 457.2 um2 | 162 x 2.82; cells, taps and fill together give the core's 1,806.3 |
+| utilisation | 60.3 % logic, 74.7 % with taps | |
+| devices in lvs | 210 | 4 x 18 + 4 x 14 + 2 x 6 + 8 + 4 x 6 + 9 + 29 |
 | widest row between two taps | 34.56 um of 37.92 um | 38.40 - 2 x 1.92, in the rows with end taps only |
 | bench on the routed netlist | 1,540 cases, 0 errors | |
-| flow wall time | 63 s on two cores, 63 s on six | |
+| flow, tap check and bench wall time | about 124 s on two cores | |
 
 The routing used Metal2 to Metal5 with no violation left by the detailed router and no antenna violation in its check. Against the Liberty's limits of 1.5 ns and 200 fF, the flow counted no slew or capacitance violation. The worst net is EVAL, which hvd_celem_a drives into eleven dynamic cells: 140 fF and a slew of 0.84 ns at tt, in an OpenROAD run on the routed database of 7295be8 with the flow's global-route estimate, which was not repeated here. An EVAL driver waits for hv_buf_x4.
 
@@ -53,16 +54,15 @@ The routing used Metal2 to Metal5 with no violation left by the detailed router 
 
 ## Liberty against signoff's ngspice runs
 
-The arcs check simulated 316 items of the six characterised cells at three corners. All passed. The largest differences in delay from signoff's own runs were these.
+The arcs check simulated 415 items of the seven characterised cells at three corners. All passed. The largest difference in delay from signoff's own runs is now 1.6 % (hvd_carry tt, EVAL to C0O falling, 600 ps, 2 fF: 566.9 ps against 459.7 to 558.2 ps over the side states), and every other is within 0.3 %. The three precharge delays at ss and 200 fF that were 3.7 to 4.0 % off in the runs of 1080458 now agree with signoff's.
 
-| item | Liberty | signoff's ngspice | difference |
+| item | Liberty of 1080458 | Liberty now | signoff's ngspice |
 |---|---|---|---|
-| hvd_and4_domino ss, EVAL to Y falling, 100 ps, 200 fF | 1066 ps | 1110 ps | 4.0 % |
-| hvd_carry ss, EVAL to C1O falling, 30 ps, 200 fF | 2025 ps | 1921 to 2105 ps over the side states | 3.8 % below the slowest |
-| hvd_pch ss, EVAL to Y falling, 30 ps, 200 fF | 902.1 ps | 937 ps | 3.7 % |
-| hvd_carry tt, EVAL to C0O falling, 600 ps, 2 fF | 566.9 ps | 459.7 to 558.2 ps | 1.6 % above the slowest |
+| hvd_and4_domino ss, EVAL to Y falling, 100 ps, 200 fF | 1066 ps | 1110 ps | 1110 ps |
+| hvd_carry ss, EVAL to C1O falling, 30 ps, 200 fF | 2025 ps | 2104 ps | 1921 to 2105 ps over the side states |
+| hvd_pch ss, EVAL to Y falling, 30 ps, 200 fF | 902.1 ps | 936.9 ps | 937 ps |
 
-The three precharge delays at ss and 200 fF are the ones closest to the 5 % limit. Our own transients of the hvd_pch point give 902.2 ps at a maximum step of 50 ps and 901.9 ps at 5 ps with a tenth of the relative tolerance, so the characteriser's figure is settled. signoff's deck of that point uses a maximum step of 650 ps. Capacitance, leakage of each state and energy lie within signoff's factor of 1.35. signoff's leakage of every state agreed with the Liberty to four digits, at its configured gmin and at 1e-15. Its capacitance is charge over swing from the operating point, which is the start of the nominal figures. The capacitance ranges, whose upper end is the discharged stack, are not simulated by signoff, and a hand-written deck stands in (Characterisation, section Cross-check). The setup and hold of the dynamic cells are not simulated by signoff (Characterisation, section Setup and hold).
+Their outputs had not finished rising when EVAL fell (section What the set-up step moved). signoff's arcs of hvd_and8_nora agree within 0.2 %, the largest being V2 to Y at ss with 200 fF (2858 ps against 2852 ps). Capacitance, leakage of each state and energy lie within signoff's factor of 1.35. signoff's leakage of every state of the earlier cells agreed with the Liberty to four digits, at its configured gmin and at 1e-15. hvd_and8_nora agrees to four digits in its precharge state, but in the evaluated state with all inputs high the Liberty gives 3.641 pW at tt and 9.734 pW at ff against signoff's 3.047 pW and 9.192 pW. The characteriser reaches that state by evaluating, and signoff solves for it from the operating point. Which inner nodes account for the difference was not examined. Its capacitance is charge over swing from the operating point, which is the start of the nominal figures. The capacitance ranges, whose upper end is the discharged stack, are not simulated by signoff, and a hand-written deck stands in (Characterisation, section Cross-check). The setup and hold of the dynamic cells are not simulated by signoff (Characterisation, section Setup and hold).
 
 Delays at an input slew of 0.25 ns and a load of 25 fF, from lib/:
 
@@ -87,6 +87,11 @@ Delays at an input slew of 0.25 ns and a load of 25 fF, from lib/:
 | hvd_and4_domino | D to Y rising | 338 | 530 | 232 |
 | hvd_and4_domino | EVAL to Y rising | 344 | 542 | 240 |
 | hvd_and4_domino | EVAL to Y falling | 402 | 566 | 316 |
+| hvd_and8_nora | V4 to Y rising | 458 | 704 | 315 |
+| hvd_and8_nora | V0 to Y rising | 483 | 737 | 332 |
+| hvd_and8_nora | V3 to Y rising | 512 | 806 | 344 |
+| hvd_and8_nora | EVAL to Y rising | 563 | 889 | 386 |
+| hvd_and8_nora | EVAL to Y falling | 269 | 363 | 219 |
 
 The C0 rail of hvd_carry is within 2 ps of the C1 rail. Its precharge is slow because its output nmos is 0.60 um wide (Cells, section Sizing of the central cells). The hand-written decks of tests/cases/ gave, on the schematic of hvd_pch at tt, 222 ps and 339 ps for EVAL to Y rising and falling against 213 ps and 321 ps in Liberty, and a setup of A rising of 30 ps and a hold of -85 ps against 31 ps and -78 ps.
 
@@ -100,12 +105,26 @@ The C0 rail of hvd_carry is within 2 ps of the C1 rail. Its precharge is slow be
 | hvd_celem_a | 28.22 | 1.31 | 171 | 5.78 | 259, 386, 313 |
 | hvd_cvalid | 22.58 | 0.894 | 119 | 2.21 | 190, 275, 227 |
 | hvd_and4_domino | 45.16 | 1.02 | 133 | 4.02 | 253, 341, 304 |
+| hvd_and8_nora | 169.34 | 3.26 | 373 | 13.0 | |
 
-Leakage is the mean of three states, from lib/ as committed in 1080458. The last column is the Liberty of 44fce1f, characterised with `rshunt=1e12`, whose figures were the shunt's current. The ss corner runs at 125 C, where the devices leak a hundred times more than at 25 C. The hand check of hvd_cvalid with both inputs low gives 1.19 pW from the off currents of MN0, MN1 and MPOUT, and the Liberty 1.19 pW (Characterisation, section Cross-check). signoff's figures for wiring were 0.27 fF for hv_tap, 0.16 fF for hv_fill, 3.36 fF for hvd_pch, 14.31 fF for hvd_carry, 13.47 fF for hvd_sum, 4.19 fF for hvd_celem_a, 2.81 fF for hvd_cvalid and 4.49 fF for hvd_and4_domino. Each output pin's max_capacitance is 200 fF and the library's default_max_transition 1.5 ns, the edges of the tables.
+Leakage is the mean of three states, from lib/ as committed in 9729224, where the earlier cells' leakage is that of 1080458. The last column is the Liberty of 44fce1f, characterised with `rshunt=1e12`, whose figures were the shunt's current. The ss corner runs at 125 C, where the devices leak a hundred times more than at 25 C. The hand check of hvd_cvalid with both inputs low gives 1.19 pW from the off currents of MN0, MN1 and MPOUT, and the Liberty 1.19 pW (Characterisation, section Cross-check). signoff's figures for wiring were 0.27 fF for hv_tap, 0.16 fF for hv_fill, 3.36 fF for hvd_pch, 14.31 fF for hvd_carry, 13.47 fF for hvd_sum, 4.19 fF for hvd_celem_a, 2.81 fF for hvd_cvalid, 4.49 fF for hvd_and4_domino and 18.72 fF for hvd_and8_nora. Each output pin's max_capacitance is 200 fF and the library's default_max_transition 1.5 ns, the edges of the tables.
+
+## What the set-up step moved
+
+The characteriser's set-up steps now wait 3 ns plus 40 ns per pF of load (Characterisation, section Delay, slew and energy). Only the EVAL fall arcs of the domino cells at 200 fF moved by more than 0.5 %, almost all at ss. These are the largest changes of lib/ against 581bcab, over every table point.
+
+| cell | corner | EVAL fall delay, 30 ps, 200 fF | fall energy, 1.5 ns, 200 fF |
+|---|---|---|---|
+| hvd_pch | ss | 902 to 937 ps (+3.8 %) | 0.233 to 0.173 pJ (-25.6 %) |
+| hvd_carry | ss | 2026 to 2106 ps (+3.9 %) | 0.348 to 0.269 pJ (-22.6 %) |
+| hvd_sum | ss | 1261 to 1384 ps (+9.8 %) | 0.388 to 0.230 pJ (-40.7 %) |
+| hvd_and4_domino | ss | 1043 to 1092 ps (+4.7 %) | 0.325 to 0.232 pJ (-28.8 %) |
+
+At tt the fall energies at 200 fF fell by 1.5 to 5.6 % and hvd_sum's fall delay there rose by 0.8 %. At ff nothing moved by more than 0.5 %, and hvd_celem_a and hvd_cvalid did not move by more than 0.15 % anywhere. The old energies at 200 fF had stood well above those at 70 fF, where every other column of the same tables falls or stays level, because they held the rest of the output's rise.
 
 ## What the repair moved
 
-Removing the shunt changed the Liberty beyond its leakage, because a stack node that no device reaches now starts where the devices' leakage holds it instead of at 0 V. These are the largest changes of lib/ against 44fce1f, over every table point.
+In the runs of 1080458, removing the shunt changed the Liberty beyond its leakage, because a stack node that no device reaches now starts where the devices' leakage holds it instead of at 0 V. These are the largest changes of lib/ against 44fce1f, over every table point.
 
 | figure | largest change | where |
 |---|---|---|
@@ -124,18 +143,18 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-Both columns are runs of 1080458, started together on the same machine. The runs of 7295be8, before the repair, took 1,988 s on two cores, with 881 s of characterisation.
+The run of 9729224 on two cores, against the two-core run of 1080458.
 
-| step | 2 cores (s) | 6 cores (s) |
+| step | 9729224 (s) | 1080458 (s) |
 |---|---|---|
-| install (pip) | 3 | 3 |
-| test (`make test`) | 14 | 14 |
-| make: characterisation | 1037 | 350 |
-| make: flow of hv_demo (the flow's own figure), tap check and bench | 63 | 63 |
-| make: cell build, diffusion check, specify blocks, bench decks and `signoff run` | 1081 | 677 |
-| make, whole | 2181 | 1090 |
-| whole of .ci/run | 2198 | 1107 |
+| install (pip) | 4 | 3 |
+| test (`make test`) | 60 | 14 |
+| make: characterisation | 1614 | 1037 |
+| make: flow of hv_demo, tap check and bench | about 124 | 63 |
+| make: `signoff run` | about 2842 | about 1000 |
+| make, whole | 4590 | 2181 |
+| whole of .ci/run | 4654 | 2198 |
 
-In the two-core run the characteriser ran 231 tasks with 12,965 transients, 2,059 s of ngspice in all: 1,189 s of constraint searches, 659 s of delay tables, 204 s of capacitance and 7 s of leakage. Capacitance is simulated from two starts since this landing, which doubled its transients and added 126 s of ngspice against the run of 7295be8. Within `signoff run` on two cores the longest checks were spec (931 s), arcs (564 s), logic (526 s), faults (145 s) and abutment (122 s), which run side by side. spec is the two bench decks at three corners, and the share deck, 514 instances, dominates it (Keeper and charge-sharing benches, section Cost). The characteriser is not rerun inside the faults check, whose copies build with `make views` and read the committed Liberty. The study decks are not run in CI.
+The characteriser ran 291 tasks with 14,636 transients, 3,205 s of ngspice: 1,498 s of delay tables, 1,247 s of constraint searches, 449 s of capacitance and 11 s of leakage. hvd_and8_nora brought 60 tasks, and each set-up step of a delay transient now waits up to 8 ns longer at 200 fF. Within `signoff run` the longest checks were spec (2,392 s), arcs (1,469 s), logic (1,296 s) and faults (452 s), side by side. spec is the keeper and share decks at three corners, and the share deck has grown from 514 to 1,541 instances (Keeper and charge-sharing benches, section Cost). The test step now holds four ngspice runs of hvd_and8_nora's schematic.
 
-Two cores now take 36.6 minutes for the eight drawn cells, of the 60 minutes that CI may take for the whole library.
+Two cores now take 77.6 minutes for the nine drawn cells, past the 60 minutes that CI may take, and the overrun is on signoff/pending as heavyoxide:budget:ci. On the same machine the spec check took 24.8 minutes on four cores and the characterisation 8.5 minutes on six.
