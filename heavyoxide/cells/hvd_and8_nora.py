@@ -49,8 +49,8 @@ def build():
         stack += [Gate(net, STACK), None]
     cell.strip("n", 49, stack + [Gate("EVAL", STACK), "VSS"])
 
-    inputs = {2 + 2 * k: "low" for k in range(5)} | {50 + 2 * k: "low" for k in range(5)}
-    cell.poly({**{("n", column): track for column, track in inputs.items()},
+    stacks = {2 + 2 * k: "low" for k in range(5)} | {50 + 2 * k: "low" for k in range(5)}   # feet and inputs
+    cell.poly({**{("n", column): track for column, track in stacks.items()},
                14: "high", ("p", 16): "mid", ("p", 18): "low", 22: evaluate, ("p", 26): "high",
                ("p", 28): "high", ("n", 28): "low", ("n", 30): "low", ("n", 32): "low", ("n", 34): "low",
                ("n", 36): "low", 38: "mid", ("p", 42): "low", ("p", 44): "mid", 46: "high"})
