@@ -36,6 +36,16 @@ Its share vectors are a stated list and not every pair of its 256 input states, 
 
 The full pair list is kept as a command that is not in CI. `bash study/and8_pairs.sh WORKERS` writes it as decks of 1,000 instances with `python -m heavyoxide.benches pairs`, runs them at tt on the netlist of `signoff extract` and prints the worst pair with `python -m heavyoxide.benches combine`.
 
+We ran it once, with six workers on the netlist extracted from 9729224: 66 decks and 65,280 pairs in 122 minutes, 704 CPU minutes. The stated list does not hold the worst pair. Its first vectors all complete a nibble, and the worst pairs of xa and xb start from a cycle that completes neither.
+
+| node | worst of the full list, % of VDD | its pair | worst of the stated list in the same run |
+|---|---|---|---|
+| xa | 5.385 | V0, V6 and V7 low, the rest high, then V3 low, the rest high | 5.367 (V0 to V2 low, the rest high, then V3 low, the rest high) |
+| xb | 4.747 | V1 to V4 low, the rest high, then V7 low, the rest high | 4.638 (V4, V5 low, the rest high, then V7 low, the rest high) |
+| Y | 0.877 | V0 to V3 and V7 low, the rest high, then V4 to V6 low, the rest high | 0.876 (V2, V3 low, the rest high, then V4 to V7 low, the rest high) |
+
+The stated list falls short by 0.02 points of VDD on the judged figure (xa) and by 0.11 points on xb. Both are second vectors in which one stack joins its discharged nodes to its precharged node while the other nibble completes, and the first cycle's other nibble moves the figure by these fractions of a point. How it reaches the node was not examined. The miss is on signoff/pending (heavyoxide:bench:and8_stated_list) with these figures, and the full list is not run at ss and ff.
+
 ### Keeper ratio and slowdown
 
 The share deck also runs every legal vector that evaluates a dynamic node twice, from static inputs at EVAL's first rise. In the second copy the node's keeper is held off. For the domino cells the output is held at VDD by a source. The keeper gates of hvd_and8_nora are inner nets (ka, kb and yn), so a source holds the net itself, through the name that ngspice gives it inside the instance (x12.ka). A misspelt net would become a new node of its own and hold nothing, so the free copy measures the same net, and a net that the netlist lacks fails the run. Per output it prints the keeper ratio, one less the ratio of the slopes of x at VDD / 2 with and without the keeper, which is the keeper's current over the pull-down's there. It also prints the slowdown, the time from EVAL at half VDD to x at half VDD with the keeper, over the same time without it, less one. The post step prints the largest of each.
