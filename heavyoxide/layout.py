@@ -174,13 +174,13 @@ class RowCell:
                     continue
                 track = pads.get(column) if lower and upper else pads.get(("n" if lower else "p", column))
                 pad = self.track(track)
+                reach = t.contact / 2 + t.poly_over_contact
                 bottom = self.band("n", lower.width)[0] - extension if lower else None
                 # A pad under a narrow nmos reaches a Metal2 line at that height.
                 if lower and pad is not None and pad < self.band("n", lower.width)[0]:
-                    bottom = pad - t.contact / 2 - t.poly_over_contact
+                    bottom = pad - reach
                 top = self.band("p", upper.width)[1] + extension if upper else None
                 # A gate of one row reaches into the gap as far as its contact.
-                reach = t.contact / 2 + t.poly_over_contact
                 if bottom is None:
                     bottom = t.pmos_bottom - extension if pad is None else min(t.pmos_bottom - extension, pad - reach)
                 if top is None:
