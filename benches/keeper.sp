@@ -803,5 +803,6 @@ let droop68_y = 100 * high68_y / vs
 echo "hold_68_y = $&hold68_y"
 echo "droop_68_y = $&droop68_y"
 echo "held_outputs = 104"
+rusage time
 .endc
 .end

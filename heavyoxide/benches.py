@@ -65,8 +65,11 @@ LOAD_FF = 2                  # output load: the smallest of the Liberty tables, 
 # KEEPER: precharge for 1 us, then evaluate held for 1 ms
 KEEPER_EVAL_US = 1.0
 KEEPER_HOLD_MS = 1.0
-# SHARE: two 10 ns cycles, EVAL high from 1 to 6 ns of each; data moves at 8 ns, carries 0.5 ns after EVAL
-PERIOD_NS, EVAL_NS, HIGH_NS, DATA_NS, LATE_NS, EDGE_NS = 10.0, 1.0, 5.0, 8.0, 0.5, 0.1
+# SHARE: two 8 ns cycles, EVAL high from 1 to 4 ns of each; data moves at 6 ns, 3 ns before the second EVAL
+# (closer, its edges leave the discharged stack nodes further below ground), carries 0.5 ns after EVAL.
+# Against 10 ns cycles with EVAL high for 5 ns, the judged figures kept five digits at every corner and the
+# run took 4 to 6 % less CPU.
+PERIOD_NS, EVAL_NS, HIGH_NS, DATA_NS, LATE_NS, EDGE_NS = 8.0, 1.0, 3.0, 6.0, 0.5, 0.1
 SLOPE_PS = 10                # half the span over which the slope of x is taken at VDD / 2
 SAVE_LINE = 20               # voltages per save line
 STEP_PS = 50                 # against a 5 ps run of 40 instances no glitch moved by 0.04 % of VDD; 20 ps took twice as long
@@ -74,6 +77,9 @@ STEP_PS = 50                 # against a 5 ps run of 40 instances no glitch move
 # KLU gave the same figures as Sparse 1.3 on 80 share instances, in 31 s against 37 s; with Sparse 1.3,
 # 80 instances had taken 2.4 times as long as 40 over the same time points
 SOLVER = ["* SOLVER", ".option klu", ""]
+
+# CPU time of the run for the cost table of CI: "Total analysis time (seconds) = ..." in its output
+CPU = ["rusage time"]
 
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 
@@ -253,7 +259,7 @@ def keeper_deck(names=None):
         else:
             lines += [*measure, *droop, f'echo "hold_{tag} = $&droop{tag}"']
         lines.append(f'echo "droop_{tag} = $&droop{tag}"')
-    lines += [f'echo "held_outputs = {len(measures)}"', ".endc", ".end", ""]
+    lines += [f'echo "held_outputs = {len(measures)}"', *CPU, ".endc", ".end", ""]
     return "\n".join(saved(lines))
 
 
@@ -338,7 +344,7 @@ def share_text(pairs, evaluations, first=0, title="Charge sharing of the dynamic
     inner = sum(1 for *_, node in copies if node.keeper_off.inner)
     if inner:
         lines.append(f'echo "inner_holds = {inner}"')
-    lines += [".endc", ".end", ""]
+    lines += [*CPU, ".endc", ".end", ""]
     return "\n".join(saved(lines))
 
 

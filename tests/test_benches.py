@@ -49,6 +49,13 @@ def test_every_measured_output_is_printed_once(cells):
         assert len(re.findall(r'echo "droop_', text)) == count
 
 
+# The cost table of CI reads each run's CPU time, which ngspice prints once at the end of the control block
+def test_every_deck_prints_its_cpu_time_once():
+    for name, (write, _) in benches.DECKS.items():
+        lines = write(None).splitlines()
+        assert lines.count("rusage time") == 1 and lines[lines.index("rusage time") + 1] == ".endc"
+
+
 def committed_cells():
     text = (ROOT / "benches/share.sp").read_text()
     return [name for name in benches.DYNAMIC if f" {name}\n" in text]

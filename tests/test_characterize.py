@@ -1,4 +1,5 @@
-import subprocess
+import os
+import sys
 from pathlib import Path
 
 import pytest
@@ -477,12 +478,13 @@ def test_inner_nets_of_a_missing_or_garbled_netlist_fail(tmp_path, text, message
 
 
 def fake_ngspice(monkeypatch, returncode=0, log="", files=None):
-    def run(command, cwd, env, capture_output, text):
+    def execute(command, folder, environment):
         for name, content in (files or {}).items():
-            (Path(cwd) / name).write_text(content)
-        return subprocess.CompletedProcess(command, returncode, log, "")
+            (Path(folder) / name).write_text(content)
+        (Path(folder) / "deck.log").write_text(log)
+        return returncode, 0.25
 
-    monkeypatch.setattr(spice.subprocess, "run", run)
+    monkeypatch.setattr(spice, "execute", execute)
 
 
 GOOD_ROWS = "0 3.3 0 0 -1e-9 0 0\n1e-9 3.3 3.3 3.3 -2e-9 0 0\n"
@@ -492,8 +494,37 @@ def test_run_reads_each_transient(tmp_path, monkeypatch):
     netlist = tmp_path / "hvd_pch.spice"
     netlist.write_text(".subckt hvd_pch A EVAL Y VDD VSS\n.ends\n")
     fake_ngspice(monkeypatch, files={"p0.txt": GOOD_ROWS})
-    waves = spice.run(pch_deck(netlist), tmp_path / "run")
-    assert waves["p0"]["Y"] == [0.0, 3.3] and waves["p0"]["IVDD"] == [-1e-9, -2e-9]
+    waves, seconds = spice.run(pch_deck(netlist), tmp_path / "run")
+    assert waves["p0"]["Y"] == [0.0, 3.3] and waves["p0"]["IVDD"] == [-1e-9, -2e-9] and seconds == 0.25
+
+
+# CPU SECONDS: the cost table of the characteriser counts the process's own CPU time, not the wall clock
+def test_execute_counts_the_cpu_time_of_its_process(tmp_path):
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nprint('done')"
+    returncode, seconds = spice.execute([sys.executable, "-c", busy], tmp_path, dict(os.environ))
+    assert returncode == 0 and 0.25 < seconds < 2.0
+    assert (tmp_path / "deck.log").read_text() == "done\n"
+    idle = "import time\ntime.sleep(0.5)"
+    returncode, seconds = spice.execute([sys.executable, "-c", idle], tmp_path, dict(os.environ))
+    assert returncode == 0 and seconds < 0.25
+
+
+def test_execute_returns_the_exit_code(tmp_path):
+    returncode, _ = spice.execute([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path, dict(os.environ))
+    assert returncode == 3
+
+
+def test_cost_rows_add_up_per_cell_corner_and_kind():
+    tt, ss = Corner("tt", "tt", 3.3, 25), Corner("ss", "ss", 3.0, 125)
+    pch = CELLS["hvd_pch"]
+
+    def task(kind, decks, transients, seconds):
+        return (kind, None, Job(pch, [], tt, "x.spice", Path("."), decks, transients, seconds), kind)
+    plan = [(tt, pch, task("arc", 2, 10, 1.5)), (tt, pch, task("arc", 1, 5, 0.5)), (ss, pch, task("arc", 3, 7, 4.0)),
+            (tt, pch, task("leakage", 1, 3, 0.25))]
+    lines = characterize.cost_text(plan).splitlines()
+    assert lines == ["cell,corner,kind,tasks,decks,transients,cpu_s", "hvd_pch,tt,arc,2,3,15,2.00",
+                     "hvd_pch,ss,arc,1,3,7,4.00", "hvd_pch,tt,leakage,1,1,3,0.25"]
 
 
 def test_run_without_netlist_fails(tmp_path):

@@ -101,6 +101,23 @@ def view(cell, results):
     return CellView(cell.name, area(cell.name), inputs, outputs, arcs, listed, leakage, cell.statetable)
 
 
+KINDS = ("arc", "constraint", "capacitance", "leakage")
+
+
+def cost_text(plan):
+    """CSV of the tasks, decks, transients and CPU seconds of ngspice per cell, corner and kind of task."""
+    rows = {}
+    for corner, cell, (kind, _, job, _) in plan:
+        row = rows.setdefault((cell.name, corner.name, kind), [0, 0, 0, 0.0])
+        row[0] += 1
+        row[1] += job.decks
+        row[2] += job.transients
+        row[3] += job.seconds
+    lines = ["cell,corner,kind,tasks,decks,transients,cpu_s"]
+    lines += [f"{cell},{corner},{kind},{a},{b},{c},{s:.2f}" for (cell, corner, kind), (a, b, c, s) in rows.items()]
+    return "\n".join(lines) + "\n"
+
+
 def describe(subject):
     if isinstance(subject, list):
         first = subject[0]
@@ -151,10 +168,13 @@ def main(argv=None):
         path = out / f"{LIBRARY}_{corner.name}.lib"
         path.write_text(library_text(f"{LIBRARY}_{corner.name}", corner, views, GENERATOR, max_transition=SLEWS[-1]))
         print(f"wrote {path}")
-    for kind in ("arc", "constraint", "capacitance", "leakage"):
+    for kind in KINDS:
         jobs = [task[2] for _, _, task in plan if task[0] == kind]
         print(f"{kind}: {len(jobs)} tasks, {sum(j.decks for j in jobs)} decks, "
-              f"{sum(j.transients for j in jobs)} transients, {sum(j.seconds for j in jobs):.0f} s of ngspice")
+              f"{sum(j.transients for j in jobs)} transients, {sum(j.seconds for j in jobs):.0f} CPU s of ngspice")
+    costs = Path(args.work) / "cost.csv"
+    costs.write_text(cost_text(plan))
+    print(f"wrote {costs}")
     print(f"characterised {len(args.cells)} cells at {len(chosen)} corners in {len(plan)} tasks on {args.jobs} "
           f"workers, {time.monotonic() - started:.0f} s")
     return 0

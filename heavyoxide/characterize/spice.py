@@ -130,8 +130,17 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text)
 
 
+def execute(command, folder, environment):
+    """(exit code, CPU seconds of the process) of a command run in folder, its output in deck.log."""
+    with open(Path(folder) / "deck.log", "w") as log:
+        process = subprocess.Popen(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run(deck, folder):
-    """Runs the deck in its own folder and returns one Wave per transient, by name."""
+    """(one Wave per transient by name, CPU seconds of ngspice) of the deck run in its own folder."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -143,12 +152,10 @@ def run(deck, folder):
     spiceinit(folder)
     (folder / "deck.sp").write_text(deck.text())
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}")
+    returncode, seconds = execute(["ngspice", "-b", "deck.sp"], folder, environment)
+    log = (folder / "deck.log").read_text(errors="replace")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} in {folder}")
     failure = FAILURES.search(log)
     if failure:
         raise SpiceError(f"ngspice in {folder}: {failure.group(0).strip()}")
@@ -158,4 +165,4 @@ def run(deck, folder):
             waves[transient.name] = Wave.read(folder / f"{transient.name}.txt", deck.names())
         except MeasureError as error:
             raise SpiceError(f"{folder}: {error}") from None
-    return waves
+    return waves, seconds

@@ -1,5 +1,4 @@
 """Tables of one cell at one corner: delay, slew, energy, constraints, capacitance and leakage."""
-import time
 from dataclasses import dataclass
 
 from . import measure
@@ -96,9 +95,8 @@ class Job:
     def simulate(self, transients, tag, options=OPTIONS, initial=None):
         self.decks += 1
         deck = Deck(self.cell.name, self.ports, self.corner, self.netlist, transients, options, initial or {})
-        started = time.monotonic()
-        waves = run(deck, self.folder / f"{tag}{self.decks}")
-        self.seconds += time.monotonic() - started
+        waves, seconds = run(deck, self.folder / f"{tag}{self.decks}")
+        self.seconds += seconds
         self.transients += len(transients)
         return waves
 

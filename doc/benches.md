@@ -23,7 +23,11 @@ The deck precharges for 1 us and then holds EVAL high for 1 ms, at 125 C on ever
 
 ## share (charge_share)
 
-Two cycles of 10 ns, EVAL high from 1 to 6 ns of each. A, A_N, B and B_N move at 8 ns, in precharge. The carry ins, and every input of hvd_and4_domino and hvd_and8_nora, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The deck runs every legal first vector before every legal second vector that holds a node high (482 instances up to hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate), and the stated list of hvd_and8_nora (961 instances, section hvd_and8_nora). The run ends with the second evaluate, at 16 ns, where the last measure is taken. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
+Two cycles of 8 ns, EVAL high from 1 to 4 ns of each. A, A_N, B and B_N move at 6 ns, in precharge, 3 ns before EVAL rises again. The carry ins, and every input of hvd_and4_domino and hvd_and8_nora, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The deck runs every legal first vector before every legal second vector that holds a node high (482 instances up to hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate), and the stated list of hvd_and8_nora (961 instances, section hvd_and8_nora). The run ends with the second evaluate, at 12 ns, where the last measure is taken. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
+
+The time from the operands' move to EVAL rising matters. Their edges kick the discharged stack nodes below ground through the gate capacitance, and junction leakage pulls them back over ns. In the worst pair of hvd_carry at ss, rb sits at -0.24 V before B falls, -0.44 V just after, and -0.30 V 3 ns later when EVAL rises, or -0.33 V if it rises 1.5 ns after the move. x1 then shares its charge with a deeper well. With the operands moving 3 ns, 2 ns and 1.5 ns before EVAL, x1's worst glitch at ss is 9.16 %, 9.63 % and 10.09 % of VDD (study/share_setup.sh on the netlist extracted at 588c86d, with the 10 ns cycles of that commit but for the period and the operands' move), so the deck's 3 ns is an operand set-up that the macro's datasheet must state. That is on signoff/pending (heavyoxide:case:share_data_setup).
+
+Until 588c86d the cycles were 10 ns long with EVAL high for 5 ns, and the run ended at 16 ns. Against the same decks at 12 ns, run side by side on the netlists extracted at 588c86d, the judged figures and the keeper ratios and slowdowns kept every printed digit at all three corners. No glitch of any instance moved by more than 0.105 points of VDD (xb of hvd_and8_nora at ss, 1.24 to 1.34 %). The runs took 4.1 %, 6.0 % and 6.0 % less CPU at tt, ss and ff (993 to 952 s, 975 to 917 s, 1016 to 955 s), and about 180 s of each is the operating point.
 
 | figure | meaning |
 |---|---|
@@ -137,3 +141,19 @@ Every deck saves only the voltages that it measures. Without that, ngspice kept 
 The share deck now holds 1,541 instances, 1,027 of them hvd_and8_nora's. In a `signoff run --only spec` on four cores just before 0962f74, each corner's share run took about 20 minutes, and the three ran side by side. In the two-core CI run of 9729224 the spec check took 2,392 s. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
 
 Before hvd_and8_nora the share deck held 482 instances (240 of them hvd_and4_domino's). On one otherwise idle core, `signoff sim` of that deck at ss took 346 s, and the keeper deck takes about 25 s per corner. The three corners of each run side by side. Both decks use KLU. On 80 share instances it gave the same figures as Sparse 1.3 in 31 s against 37 s. With Sparse 1.3, 80 instances had taken 2.4 times as long as 40, over the same time points.
+
+### Tile and macro benches
+
+The tile and macro benches are not written yet. Their cost was measured on a stand-in, the dynamic path of 8 and 32 bits from the netlists of `signoff extract` at 588c86d (study/chain_cost.py and study/chain_cost.sh): hvd_carry, hvd_sum and hvd_cvalid per bit, two hvd_pch for the carry in, one hvd_and8_nora per byte and, at 32 bits, one hvd_and4_domino. EVAL comes from a source with EVAL high for 60 % of the period. The operands are random (seed 1) and move in precharge. Each run checks that completion rises in every evaluate. Each ran as one ngspice thread with KLU and a 50 ps maximum step, six side by side on an eight-core machine.
+
+| run | devices | simulated ns | CPU s | ms per device per ns |
+|---|---|---|---|---|
+| 8 bits, 8 cycles of 16 ns, tt | 345 | 128 | 41.9 | 0.95 |
+| 8 bits, ss | 345 | 128 | 40.9 | 0.93 |
+| 8 bits, ff | 345 | 128 | 43.1 | 0.98 |
+| 32 bits, 4 cycles of 20 ns, tt | 1,353 | 80 | 110.5 | 1.02 |
+| 32 bits, ss | 1,353 | 80 | 112.0 | 1.04 |
+| 32 bits, ff | 1,353 | 80 | 118.3 | 1.09 |
+| 32 bits, tt, Sparse 1.3 instead of KLU | 1,353 | 80 | 159.0 | 1.47 |
+
+The cost per device and ns hardly grows from 345 to 1,353 devices, and the corners differ by less than 10 %. The 2.5 ms per device and ns that the shared design review records for a 32-bit chain is not reached with KLU here. Without it we measured 1.47 ms. The device count leaves out the parasitic capacitors of the extraction, which the netlists carry (112 in hvd_carry) and which the cost includes. CI's projection uses 1.1 ms per device and ns at every corner (Results, section CI budget).

@@ -61,7 +61,9 @@ $setup and $hold watch only the edges of EVAL, while a footed cell needs its dat
 
 ## Cost
 
-One run of all four cells at the three corners is 174 tasks and about 11,000 transients, 1,500 s of ngspice. The constraint searches take two thirds of it and the delay tables most of the rest. It took 756 s on two cores in CI and 176 to 236 s on eight. This is within the 15 minutes that the plan gives characterisation, and every later cell adds to it. The step times of each landing are in Results.
+Each ngspice process is timed by its own CPU seconds, user and system, taken from the operating system when it exits (os.wait4). The characteriser writes them to build/characterize/cost.csv per cell, corner and kind of task, with the tasks, decks and transients. CI prints them with the CPU time of each bench run and the seconds of each check of signoff (`python3 -m heavyoxide.cost`), and Results gives the cost table of each landing.
+
+All seven dynamic and completion cells at the three corners are 291 tasks, 1,574 decks and 14,636 transients. Run at 588c86d with two workers on two cores of the eight-core machine, while six single-thread ngspice runs used the other six, they took 2,775 CPU s of ngspice in 1,467 s: 1,304 s of delay tables, 1,050 s of constraint searches, 412 s of capacitance and 9 s of leakage. hvd_and8_nora's delay tables alone took 667 s. CPU seconds are not fixed: the constraint searches, run again unchanged with six workers beside other runs, took 8 % more. The time of each landing is in Results (section CI cost), with the changes that were tried to cut it.
 
 ## Cross-check
 
