@@ -2,8 +2,9 @@
 per corner with its cost per device and simulated ns, and the seconds of each check of signoff run.
 
 Reads what the run left in build/: the characteriser's cost.csv, the run logs of signoff's spec check
-(each deck prints its CPU time through ngspice's rusage) and signoff's report.json. Every input must be
-there and parse; a missing or garbled one fails.
+and signoff's report.json. A bench run's figure is ngspice's "Total analysis time", printed by `rusage
+time` at the end of each deck: the CPU time of its operating point and transient, without the measures
+that follow. Every input must be there and parse; a missing or garbled one fails.
 """
 import argparse
 import csv
@@ -110,9 +111,9 @@ def table(characterised, runs, seconds):
     total = sum(sum(kinds.values()) for kinds in characterised.values())
     lines += [f"| all | | " + " | ".join(f"{sum(k.get(kind, 0.0) for k in characterised.values()):.1f}" for kind in KINDS)
               + f" | {total:.1f} |", ""]
-    lines += ["| bench | run | CPU s | devices | simulated ns | ms per device per ns |", "|---|---|---|---|---|---|"]
+    lines += ["| bench | run | analysis CPU s | devices | simulated ns | ms per device per ns |", "|---|---|---|---|---|---|"]
     for (bench, run), (cpu, count, ns) in runs.items():
-        lines.append(f"| {bench} | {run} | {cpu:.1f} | {count} | {ns:g} | {1000 * cpu / count / ns:.3f} |")
+        lines.append(f"| {bench} | {run} | {cpu:.1f} | {count} | {ns:g} | {1000 * cpu / count / ns:.3g} |")
     lines += ["", "| signoff check | seconds |", "|---|---|"]
     lines += [f"| {name} | {value:.0f} |" for name, value in sorted(seconds.items(), key=lambda item: -item[1])]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,8 @@ with a fixed period, and the operands are random with a fixed seed, changed in p
 nothing: study/chain_cost.sh times it to give the cost per device and simulated ns of the tile and
 macro benches.
 
-Usage, from the project root: PYTHONPATH=. python3 study/chain_cost.py BITS CYCLES PERIOD_NS > body.sp
+Usage, from the project root: PYTHONPATH=. python3 study/chain_cost.py BITS CYCLES PERIOD_NS [ripple] > body.sp
+With ripple, every bit propagates and the carry runs through all bits in every cycle.
 """
 import random
 import sys
@@ -31,13 +32,18 @@ def pwl(values, period, at):
     return "PWL(" + " ".join(points) + ")"
 
 
-def body(bits, cycles, period):
+def body(bits, cycles, period, ripple=False):
     if bits % 8:
         raise SystemExit("chain_cost: bits must be a multiple of 8")
     rng = random.Random(SEED)
     a = [[rng.randint(0, 1) for _ in range(cycles)] for _ in range(bits)]
     b = [[rng.randint(0, 1) for _ in range(cycles)] for _ in range(bits)]
     ci = [rng.randint(0, 1) for _ in range(cycles)]
+    if ripple:
+        # every bit propagates and the carry in is 1, then 0: the carry ripples through all bits each cycle
+        a = [[1] * cycles for _ in range(bits)]
+        b = [[0] * cycles for _ in range(bits)]
+        ci = [1 - k % 2 for k in range(cycles)]
     high = EVAL_HIGH * period
     # operands move in the middle of precharge, before the next EVAL rise at period + 1 ns
     move = 1.0 + high + (period - high) / 2 - period
@@ -74,16 +80,18 @@ def body(bits, cycles, period):
     stop = cycles * period
     done = "done" if bits == 32 else "d0"
     lines += [f"* devices: {total} ({', '.join(f'{n} {cell}' for cell, n in count.items())})",
-              ".control", f"save v({done}) v(s0) v(c1_{bits})", f"tran 50p {stop:g}n",
-              f'echo "devices = {total}"', f'echo "simulated_ns = {stop:g}"']
+              ".control", f"save v(vdd) v(eval) v({done}) v(s0) v(c1_{bits})", f"tran 50p {stop:g}n",
+              f'echo "devices = {total}"', f'echo "simulated_ns = {stop:g}"', "let half = v(vdd)[0] / 2"]
     # completion must rise in every evaluate phase, or the run did not exercise the path
     for k in range(cycles):
         lines += [f"meas tran top{k} MAX v({done}) FROM={k * period + 1:g}n TO={k * period + 1 + high:g}n",
-                  f'echo "completion_{k} = $&top{k}"']
+                  f'echo "completion_{k} = $&top{k}"',
+                  f"meas tran delay{k} TRIG v(eval) VAL=$&half RISE={k + 1} TARG v({done}) VAL=$&half RISE={k + 1}",
+                  f'echo "completion_delay_{k} = $&delay{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
     bits, cycles, period = int(sys.argv[1]), int(sys.argv[2]), float(sys.argv[3])
-    print(body(bits, cycles, period))
+    print(body(bits, cycles, period, ripple=sys.argv[4:] == ["ripple"]))

@@ -100,5 +100,5 @@ def test_checks_missing_or_garbled_fail(tmp_path, text, message):
 def test_table_lists_the_longest_check_first_and_the_cost_per_device_and_ns(seconds):
     text = cost.table({("hvd_pch", "tt"): {"arc": 2.0, "leakage": 0.5}}, {("share", "tt"): (12.0, 6, 10.0)}, seconds)
     assert "| hvd_pch | tt | 2.0 | 0.0 | 0.0 | 0.5 | 2.5 |" in text
-    assert "| share | tt | 12.0 | 6 | 10 | 200.000 |" in text
+    assert "| share | tt | 12.0 | 6 | 10 | 200 |" in text
     assert text.index("| spec | 900 |") < text.index("| arcs | 40 |")

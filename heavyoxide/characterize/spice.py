@@ -135,6 +135,7 @@ def execute(command, folder, environment):
     with open(Path(folder) / "deck.log", "w") as log:
         process = subprocess.Popen(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    # reaped here for its usage, so Popen must not wait for it again
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 

@@ -63,7 +63,7 @@ All pairs are run because a shorter list missed cases. A first cycle without a c
 
 ## Results
 
-From the CI run of 9729224 on two cores, on a clean clone (signoff run, spec check, the post step's output of each run). A `signoff run --only spec` just before 0962f74, whose decks still ran on to 20 ns instead of 16 ns, gave the same figures to the last digit. No simulation sets `rshunt` (Characterisation).
+From the CI run of e527edc on two cores, on a clean clone (signoff run, spec check, the post step's output of each run), which gave the same figures as that of 9729224, whose decks ran on to 16 ns, to the last digit. A `signoff run --only spec` just before 0962f74, whose decks still ran on to 20 ns, had given them too. No simulation sets `rshunt` (Characterisation).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -155,5 +155,16 @@ The tile and macro benches are not written yet. Their cost was measured on a sta
 | 32 bits, ss | 1,353 | 80 | 112.0 | 1.04 |
 | 32 bits, ff | 1,353 | 80 | 118.3 | 1.09 |
 | 32 bits, tt, Sparse 1.3 instead of KLU | 1,353 | 80 | 159.0 | 1.47 |
+| 32 bits, 2 cycles of 30 ns with the carry through all bits, tt | 1,353 | 60 | 85.0 | 1.05 |
+| the same, ss | 1,353 | 60 | 87.6 | 1.08 |
+| the same, ff | 1,353 | 60 | 88.3 | 1.09 |
 
-The cost per device and ns hardly grows from 345 to 1,353 devices, and the corners differ by less than 10 %. The 2.5 ms per device and ns that the shared design review records for a 32-bit chain is not reached with KLU here. Without it we measured 1.47 ms. The device count leaves out the parasitic capacitors of the extraction, which the netlists carry (112 in hvd_carry) and which the cost includes. CI's projection uses 1.1 ms per device and ns at every corner (Results, section CI budget).
+The cost per device and ns hardly grows from 345 to 1,353 devices, and the corners differ by less than 10 %. A second set of the random 32-bit runs, beside the ripple runs and a CI run, gave 0.97, 0.98 and 1.06 ms at tt, ss and ff. The same runs give the time from EVAL rising to completion at VDD / 2, which sets the cycle of the tile and macro benches (Results, section CI budget). Completion is hvd_and4_domino's output at 32 bits and hvd_and8_nora's at 8, and the 8-bit runs were made beside a CI run on two other cores.
+
+| operands | tt (ns) | ss (ns) | ff (ns) |
+|---|---|---|---|
+| 32 bits, random, four cycles | 1.60 to 1.92 | 2.47 to 2.95 | 1.15 to 1.37 |
+| 32 bits, carry of 1 through all bits | 6.99 | 10.65 | 5.01 |
+| 32 bits, carry of 0 through all bits | 5.86 | 9.01 | 4.24 |
+| 8 bits to hvd_and8_nora's output, random, eight cycles | 0.78 to 1.29 | 1.19 to 1.97 | 0.57 to 0.93 |
+| 8 bits, carry of 1 through all bits | 2.10 | 3.19 | 1.51 | The 2.5 ms per device and ns that the shared design review records for a 32-bit chain is not reached with KLU here. Without it we measured 1.47 ms. The device count leaves out the parasitic capacitors of the extraction, which the netlists carry (112 in hvd_carry) and which the cost includes. CI's projection uses 1.1 ms per device and ns at every corner (Results, section CI budget).

@@ -1,6 +1,6 @@
 # Results
 
-These are the results of the CI run of commit 9729224 on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, while the full share pair list of hvd_and8_nora ran on the six others (Keeper and charge-sharing benches, section hvd_and8_nora). It gives both the figures and the step times. No simulation sets `rshunt` (Characterisation). This landing adds hvd_and8_nora. Its other changes to the figures of the earlier cells come from the characteriser's longer set-up steps (section What the set-up step moved). The section What the repair moved is from the runs of 1080458 and is kept for its record of the shunt's removal.
+These are the results of the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine. It gives the figures, the step times and the cost table of CI. No simulation sets `rshunt` (Characterisation). This landing changes no cell. Its Liberty files are those of 9729224 to the last digit, and every figure of signoff below is the same as in the run of 9729224. The share deck's shorter cycles left its judged figures unchanged (Keeper and charge-sharing benches, section share). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
 
 ## Sign-off
 
@@ -143,18 +143,128 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-The run of 9729224 on two cores, against the two-core run of 1080458.
+The run of e527edc on two cores, against the two-core run of 9729224. Each make target prints its start time, so the steps of make are read from the log.
 
-| step | 9729224 (s) | 1080458 (s) |
+| step | e527edc (s) | 9729224 (s) |
 |---|---|---|
-| install (pip) | 4 | 3 |
-| test (`make test`) | 60 | 14 |
-| make: characterisation | 1614 | 1037 |
-| make: flow of hv_demo, tap check and bench | about 124 | 63 |
-| make: `signoff run` | about 2842 | about 1000 |
-| make, whole | 4590 | 2181 |
-| whole of .ci/run | 4654 | 2198 |
+| install (pip) | 3 | 4 |
+| test (`make test`) | 33 | 60 |
+| make: GDS, LEF and diffusion check | 2 | |
+| make: characterisation | 1,542 | 1,614 |
+| make: Verilog and bench decks | 1 | |
+| make: flow of hv_demo, tap check and bench | 130 | about 124 |
+| make: `signoff run` | 2,563 | about 2,842 |
+| make, whole | 4,238 | 4,590 |
+| cost table | 1 | |
+| whole of .ci/run | 4,275 | 4,654 |
 
-The characteriser ran 291 tasks with 14,636 transients, 3,205 s of ngspice: 1,498 s of delay tables, 1,247 s of constraint searches, 449 s of capacitance and 11 s of leakage. hvd_and8_nora brought 60 tasks, and each set-up step of a delay transient now waits up to 8 ns longer at 200 fF. Within `signoff run` the longest checks were spec (2,392 s), arcs (1,469 s), logic (1,296 s) and faults (452 s), side by side. spec is the keeper and share decks at three corners, and the share deck has grown from 514 to 1,541 instances (Keeper and charge-sharing benches, section Cost). The test step now holds four ngspice runs of hvd_and8_nora's schematic.
+Two cores took 71.3 minutes for the nine drawn cells, past the 60 minutes that CI may take. Nothing in this landing changes a cell or a Liberty table, so the 6.3 minutes against 9729224 come from the share deck's shorter cycles and from the spread of run times on this machine: the logic check took 508 s against 1,296 s with the same cells and Liberty. The overrun is on signoff/pending as heavyoxide:budget:ci, with the projection below.
 
-Two cores now take 77.6 minutes for the nine drawn cells, past the 60 minutes that CI may take, and the overrun is on signoff/pending as heavyoxide:budget:ci. On the same machine the spec check took 24.8 minutes on four cores and the characterisation 8.5 minutes on six.
+## CI cost
+
+From the same run, as `python3 -m heavyoxide.cost` printed it at the end of CI, with the bench table as the cost step prints it now, which heads its CPU column and gives the cost per device and ns to three digits. CI printed 0.000 for the keeper's. The characteriser's figures are the CPU seconds of each ngspice process, user and system. A bench run's figure is ngspice's own "Total analysis time", the CPU time of its operating point and transient, printed by `rusage time` at the end of each deck. It leaves out the measures that follow the transient and the reading of the deck. The share deck of e527edc at tt, run again on one core with and without its measures, took 888 and 712 CPU s in all against 605 and 603 s of analysis time, so its measures cost 176 s and the reading about 110 s, and a share run's whole CPU time is about 1.47 times its figure here. The devices are the transistors of the extracted cells, without their parasitic capacitors. signoff's figure for a check is the wall time that it took beside the others on the two cores: the checks' times add up to 4,741 s in a step of 2,563 s.
+
+| cell | corner | delay tables | constraint searches | capacitance | leakage | total |
+|---|---|---|---|---|---|---|
+| hvd_pch | tt | 10.8 | 14.7 | 1.5 | 0.2 | 27.2 |
+| hvd_carry | tt | 105.7 | 192.9 | 31.0 | 0.6 | 330.3 |
+| hvd_sum | tt | 49.4 | 168.2 | 21.2 | 0.5 | 239.4 |
+| hvd_and4_domino | tt | 30.0 | 0.0 | 12.6 | 0.4 | 42.9 |
+| hvd_and8_nora | tt | 227.0 | 0.0 | 57.6 | 0.7 | 285.3 |
+| hvd_cvalid | tt | 7.6 | 0.0 | 1.0 | 0.1 | 8.8 |
+| hvd_celem_a | tt | 9.5 | 0.0 | 1.4 | 0.2 | 11.1 |
+| hvd_pch | ss | 7.7 | 10.3 | 0.9 | 0.2 | 19.1 |
+| hvd_carry | ss | 75.7 | 174.2 | 31.0 | 0.6 | 281.5 |
+| hvd_sum | ss | 49.4 | 138.7 | 15.3 | 0.4 | 203.7 |
+| hvd_and4_domino | ss | 28.0 | 0.0 | 12.1 | 0.2 | 40.3 |
+| hvd_and8_nora | ss | 253.6 | 0.0 | 81.3 | 1.1 | 336.0 |
+| hvd_cvalid | ss | 7.4 | 0.0 | 0.9 | 0.1 | 8.5 |
+| hvd_celem_a | ss | 11.6 | 0.0 | 1.5 | 0.2 | 13.3 |
+| hvd_pch | ff | 12.2 | 17.2 | 1.6 | 0.2 | 31.2 |
+| hvd_carry | ff | 127.6 | 254.2 | 28.5 | 0.5 | 410.7 |
+| hvd_sum | ff | 44.2 | 177.0 | 21.2 | 0.5 | 242.9 |
+| hvd_and4_domino | ff | 39.8 | 0.0 | 15.3 | 0.4 | 55.5 |
+| hvd_and8_nora | ff | 288.8 | 0.0 | 86.4 | 1.1 | 376.3 |
+| hvd_cvalid | ff | 9.6 | 0.0 | 1.1 | 0.2 | 10.9 |
+| hvd_celem_a | ff | 15.2 | 0.0 | 1.7 | 0.2 | 17.1 |
+| all | | 1410.7 | 1147.5 | 425.2 | 8.8 | 2992.1 |
+
+| bench | run | analysis CPU s | devices | simulated ns | ms per device per ns |
+|---|---|---|---|---|---|
+| keeper | ff_temp_125 | 80.8 | 1400 | 1.001e+06 | 5.77e-05 |
+| keeper | ss_temp_125 | 65.5 | 1400 | 1.001e+06 | 4.67e-05 |
+| keeper | tt_temp_125 | 73.7 | 1400 | 1.001e+06 | 5.26e-05 |
+| share | ff | 621.3 | 36393 | 12 | 1.42 |
+| share | ss | 517.5 | 36393 | 12 | 1.19 |
+| share | tt | 543.9 | 36393 | 12 | 1.25 |
+
+| signoff check | seconds |
+|---|---|
+| spec | 2285 |
+| arcs | 1302 |
+| logic | 508 |
+| faults | 276 |
+| abutment | 140 |
+| routed | 110 |
+| drc | 70 |
+| lvs | 16 |
+| pex | 16 |
+| liberty | 14 |
+| rebuilt | 2 |
+| original | 1 |
+| lef | 1 |
+| lock | 0 |
+| goals | 0 |
+
+The characteriser spent 2,992 CPU s in 1,542 s on two workers. hvd_and8_nora's delay tables are the largest part (769 s), and the constraint searches of hvd_carry and hvd_sum the next (1,105 s). The same characterisation at 588c86d, with two workers beside six other runs, took 2,775 CPU s, so these figures move by several % from run to run. The keeper deck holds 1,400 devices for 1 ms and the share deck 36,393 for 12 ns. The share deck's cost per device and ns is in line with the tile and macro stand-ins (Keeper and charge-sharing benches, section Tile and macro benches), the keeper deck's is a thousand times lower because nothing moves for most of its 1 ms.
+
+## Changes tried
+
+Each candidate of the work order was measured before it was kept. CPU seconds vary by several % from run to run on this machine: the characteriser's constraint searches, run twice unchanged, differed by 8 %.
+
+| change | how it was measured | CPU | figures | kept |
+|---|---|---|---|---|
+| share deck: cycles of 8 ns with EVAL high for 3 ns, instead of 10 ns and 5 ns; the operands still move 3 ns before EVAL | the deck of 588c86d and the new one, each at three corners, side by side on the netlists extracted at 588c86d | 2,984 to 2,824 CPU s over three corners (-5.4 %) | the judged figures, keeper ratios and slowdowns kept every printed digit; no instance's glitch moved by more than 0.105 points of VDD | yes |
+| share deck: cycles of 6 ns with the operands 1.5 ns before EVAL | 330 instances (100 pairs of hvd_and8_nora and every pair of hvd_carry) at tt and ss | -17 % | worst glitch at ss 9.16 to 10.09 % of VDD, past the limit | no; it found the case of row 51 of the design review |
+| set-up steps of the delay tables that wait 40 ns per pF only where the event moves the loaded output | the characteriser at 588c86d with and without it, seven cells at three corners | delay tables 1,304 to 1,323 CPU s; hvd_and8_nora's 667 to 700 s; the unchanged constraint searches 1,050 to 1,138 s beside more load | delays up to 0.43 % and energies up to 1.2 % | no: no saving beyond the run-to-run spread; the waits are quiet time steps, and the edges cost the time |
+| constraint searches bracketed from the middle point of each table, doubling the step from its value and halving back | replay of the 56 tables of lib/ (study/constraint_replay.py), whose results follow from the searches' own assumption that every larger offset works | table searches 4,824 to 2,970 transients but 536 to 993 decks; at 0.126 s per transient and 0.16 s per ngspice start, about 160 of 1,050 CPU s | none, where the verdicts are monotonic | no: 80 s on two cores, and a search that meets a non-monotonic verdict would move |
+| fewer ngspice processes per cell and corner | an ngspice start with the hv models and a cell: 0.16 s, 1,574 decks per run | at most 250 CPU s, most of it in the searches, whose decks must run one after another | none | no |
+| the share deck's measures taken by the post step from written waveforms instead of by ngspice | the deck of e527edc at tt with and without its measures, on one core each | 176 of 888 CPU s at tt are measures, about 530 s over three corners | none if the post step reads the same time points | not built in this work order: the post step would read about 5,000 written vectors per run |
+| share vectors by a stated rule | the domino cells' full lists are 482 of the deck's 1,541 instances, hvd_and8_nora's stated list with its keeper copies 1,027 | a rule could cut at most the 482 | | no: hvd_and8_nora's stated list already misses its worst pair at tt, and its full list takes about 12 CPU hours per corner, so no shorter rule can be shown at ss and ff |
+
+## CI budget
+
+The whole library of the plan against the run of e527edc: 15 leaf cells, tile8_dyn and tile8_static with their benches, adder32_dyn and adder32_static, the adder32 bench with its swept withdrawal and the macro table, both C0 fault entries, the kit's KLayout LVS deck on every leaf cell and tile8_dyn, and the klayout-pex vectors at tt and ss. The macro table comes from the adder32 bench's own decks, with constant and idle segments appended (shared design review, finding 16). Each line gives CPU seconds and names the measured figure that it scales.
+
+Measured figures used throughout:
+
+- 1.1 ms per device per simulated ns, the upper end of the 8 and 32-bit stand-ins of the tile and macro (0.85 to 1.09 ms, Keeper and charge-sharing benches, section Tile and macro benches).
+- 4.8 ms per device for an operating point: 176 CPU s for the 36,393 devices of the share deck at tt, with the transient replaced by `op`.
+- Cycles from completion times of the stand-ins plus a return path read from Liberty at 25 fF (hvd_celem_a twice, the EVAL driver, the carry precharge, hvd_cvalid falling and the BUSY tree: 2.6 ns at tt for a tile and 2.9 ns for the macro, 1.45 times that at ss and 0.7 times at ff). A tile cycle is then 3.6, 5.3 and 2.5 ns with random operands and 4.7, 7.0 and 3.3 ns with the carry through all bits, at tt, ss and ff. A macro cycle is 4.7, 6.9 and 3.3 ns and 9.9, 14.9 and 7.0 ns. The tile's 20 ns time-out, four times its cycle at ss by the plan, agrees.
+- Devices of cells not drawn yet, assumed: hv_inv_x1 2, hv_buf_x4 8, hv_nand2_x1 4, hv_nand4_x1 8, hv_nor2_x1 4, hvs_addcell 44 (a mirror full adder and the VO selection). tile8_dyn 375, tile8_static 390, adder32_dyn and adder32_static 1,510 each. The benches drive each operand rail through a cell of 4 devices on its own supply.
+
+| item | measured figure it scales | by | CPU s |
+|---|---|---|---|
+| install, test, GDS, LEF, Verilog, decks, flow, cost table | 170 s of steps that run one after another | as measured | 170 (wall) |
+| characterisation of the nine drawn cells | 2,992 CPU s | as measured | 2,992 |
+| `signoff run` on the nine drawn cells | 2,563 s with both cores busy | two cores | 5,126 |
+| of which the share deck | 952, 917 and 955 CPU s per corner on one core each, at 588c86d | | 2,824 |
+| characterisation of the six static cells | hvd_cvalid: 2.1 CPU s per arc group and corner, 0.5 s per input pin and corner | 50 arc groups and 15 pins per corner, each scaled by its cell's devices over hvd_cvalid's 6; hvs_addcell alone has 30 groups | 1,581 |
+| signoff's checks of the six static cells | 2,082 CPU s of checks other than spec for the seven characterised cells (415 arcs items) | about 470 arcs items for the six, from their arc groups and pins against hvd_cvalid's 44 | 2,358 |
+| drc, lvs, pex, lef and original of the four blocks | routed check of hv_demo: 110 s for 210 devices | 3,785 devices | 1,983 |
+| logic and arcs of the four blocks | none | each block's [[cell]] names its bench, which stands in for logic and arcs (assumed; a whole-vector logic run of adder32_dyn would not fit) | 0 |
+| tile8 bench at three corners (tile8_errors, tile8_timeouts) | 1.1 ms per device and ns, 4.8 ms per device and operating point | 530 devices (tile8_dyn, bench controller, rail drivers); 64 random and 8 directed cycles and 20 ns of start: 288, 415 and 206 ns | 538 |
+| tile8_static bench at three corners | the same | 460 devices, the same cycles | 467 |
+| adder32 bench at three corners, locked rows and macro table | the same | 2,030 devices (adder32_dyn and 130 rail drivers), four decks per corner; 32 random, 8 directed and 8 withdrawn cycles (twice a random cycle each), 16 constant cycles, 16 idle operand changes of 2 ns and 20 ns of start: 432, 613 and 319 ns | 3,163 |
+| macro table of adder32_static at tt | the same | 1,770 devices; 16 random, 16 constant and 16 idle cycles of 5 ns and 20 ns of start (at all three corners: 1,545) | 523 |
+| C0 fault entries, two | the same, and 2 s of `make views` | 530 devices, about 35 ns per corner up to the first time-out | 142 |
+| kit's KLayout LVS deck on 15 leaf cells and tile8_dyn | run_lvs.py: 6.4 and 7.1 CPU s on hvd_carry and hvd_and8_nora | 7 s per leaf cell, 20 s for tile8_dyn | 125 |
+| klayout-pex vectors on tile8_dyn at tt and ss | 1.1 ms per device and ns; the extraction not measured, klayout-pex not being installed here | 530 devices, 64 random cycles and 20 ns of start at tt and ss; 60 s for the extraction | 420 |
+| growth of the serial steps | test 33 s, GDS and LEF 2 s, flow 130 s | tests of the tiler, static cells and comparison, the tiler's GDS and LEF, six more cells in hv_demo | 90 (wall) |
+
+Two cores: the serial steps take 260 s, and the rest, 4,573 CPU s of characterisation, 545 s of project checks and 14,299 s of `signoff run`, runs on both cores, 9,709 s. That is 9,969 s, 166 minutes, against 60 minutes and against the fallback of 110. The nine drawn cells alone already take 71.3 minutes. Of the 95 minutes that the rest of the library adds, the adder32 bench takes 26, the six static cells 33 (characterisation 13, checks 20), the block checks 17, the tile benches 8, the static macro table 4, the KLayout checks 5 and the rest 3.
+
+Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes.
+
+No change that keeps every table point, corner, vector class, fault entry and limit fits two cores in 110 minutes: the characterisation of the 15 cells and signoff's checks of them alone take 100 minutes of two cores, before any block or its bench. The overrun is on signoff/pending as heavyoxide:budget:ci with these figures.
+
