@@ -3,9 +3,9 @@
 Writes an ngspice deck body (no models, corner or netlists) of N bits of hvd_carry, hvd_sum and
 hvd_cvalid with the carry in from two hvd_pch, the C_valid lines into N / 8 hvd_and8_nora (each V on
 one input of each nibble, as in hv_demo) and, for 32 bits, one hvd_and4_domino. EVAL is a source
-with a fixed period, and the operands are random with a fixed seed, changed in precharge. It measures
-nothing: study/chain_cost.sh times it to give the cost per device and simulated ns of the tile and
-macro benches.
+with a fixed period, and the operands are random with a fixed seed, changed in precharge. The deck
+measures only the time from EVAL rising to completion in each cycle; study/chain_cost.sh times its run
+to give the cost per device and simulated ns of the tile and macro benches.
 
 Usage, from the project root: PYTHONPATH=. python3 study/chain_cost.py BITS CYCLES PERIOD_NS [ripple] > body.sp
 With ripple, every bit propagates and the carry runs through all bits in every cycle.

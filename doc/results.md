@@ -39,7 +39,7 @@ hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Rout
 | devices in lvs | 210 | 4 x 18 + 4 x 14 + 2 x 6 + 8 + 4 x 6 + 9 + 29 |
 | widest row between two taps | 34.56 um of 37.92 um | 38.40 - 2 x 1.92, in the rows with end taps only |
 | bench on the routed netlist | 1,540 cases, 0 errors | |
-| flow, tap check and bench wall time | about 124 s on two cores | |
+| flow, tap check and bench wall time | 130 s on two cores | |
 
 The routing used Metal2 to Metal5 with no violation left by the detailed router and no antenna violation in its check. Against the Liberty's limits of 1.5 ns and 200 fF, the flow counted no slew or capacitance violation. The worst net is EVAL, which hvd_celem_a drives into eleven dynamic cells: 140 fF and a slew of 0.84 ns at tt, in an OpenROAD run on the routed database of 7295be8 with the flow's global-route estimate, which was not repeated here. An EVAL driver waits for hv_buf_x4.
 
@@ -145,20 +145,22 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 The run of e527edc on two cores, against the two-core run of 9729224. Each make target prints its start time, so the steps of make are read from the log.
 
-| step | e527edc (s) | 9729224 (s) |
-|---|---|---|
-| install (pip) | 3 | 4 |
-| test (`make test`) | 33 | 60 |
-| make: GDS, LEF and diffusion check | 2 | |
-| make: characterisation | 1,542 | 1,614 |
-| make: Verilog and bench decks | 1 | |
-| make: flow of hv_demo, tap check and bench | 130 | about 124 |
-| make: `signoff run` | 2,563 | about 2,842 |
-| make, whole | 4,238 | 4,590 |
-| cost table | 1 | |
-| whole of .ci/run | 4,275 | 4,654 |
+| step | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) |
+|---|---|---|---|
+| install (pip) | 3 | 4 | 3 |
+| test (`make test`) | 33 | 60 | 34 |
+| make: GDS, LEF and diffusion check | 2 | | 2 |
+| make: characterisation | 1,542 | 1,614 | 427 |
+| make: Verilog and bench decks | 1 | | 1 |
+| make: flow of hv_demo, tap check and bench | 130 | about 124 | 110 |
+| make: `signoff run` | 2,563 | about 2,842 | 1,428 |
+| make, whole | 4,238 | 4,590 | 1,968 |
+| cost table | 1 | | 0 |
+| whole of .ci/run | 4,275 | 4,654 | 2,005 |
 
-Two cores took 71.3 minutes for the nine drawn cells, past the 60 minutes that CI may take. Nothing in this landing changes a cell or a Liberty table, so the 6.3 minutes against 9729224 come from the share deck's shorter cycles and from the spread of run times on this machine: the logic check took 508 s against 1,296 s with the same cells and Liberty. The overrun is on signoff/pending as heavyoxide:budget:ci, with the projection below.
+f2d22e6 differs from e527edc only in documents, study scripts and the cost table's bench column, and its run on all eight cores of the machine was green with the same verdict. On eight cores the spec check took 1,182 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s.
+
+Two cores took 71.3 minutes for the nine drawn cells, past the 60 minutes that CI may take. Nothing in this landing changes a cell or a Liberty table, so of the 6.3 minutes against 9729224 the share deck's shorter cycles account for about 1.3 (160 CPU s on two cores), and the rest is the spread of run times on this machine: the logic check took 508 s against 1,296 s with the same cells and Liberty. The overrun is on signoff/pending as heavyoxide:budget:ci, with the projection below.
 
 ## CI cost
 
@@ -227,7 +229,7 @@ Each candidate of the work order was measured before it was kept. CPU seconds va
 | share deck: cycles of 8 ns with EVAL high for 3 ns, instead of 10 ns and 5 ns; the operands still move 3 ns before EVAL | the deck of 588c86d and the new one, each at three corners, side by side on the netlists extracted at 588c86d | 2,984 to 2,824 CPU s over three corners (-5.4 %) | the judged figures, keeper ratios and slowdowns kept every printed digit; no instance's glitch moved by more than 0.105 points of VDD | yes |
 | share deck: cycles of 6 ns with the operands 1.5 ns before EVAL | 330 instances (100 pairs of hvd_and8_nora and every pair of hvd_carry) at tt and ss | -17 % | worst glitch at ss 9.16 to 10.09 % of VDD, past the limit | no; it found the case of row 51 of the design review |
 | set-up steps of the delay tables that wait 40 ns per pF only where the event moves the loaded output | the characteriser at 588c86d with and without it, seven cells at three corners | delay tables 1,304 to 1,323 CPU s; hvd_and8_nora's 667 to 700 s; the unchanged constraint searches 1,050 to 1,138 s beside more load | delays up to 0.43 % and energies up to 1.2 % | no: no saving beyond the run-to-run spread; the waits are quiet time steps, and the edges cost the time |
-| constraint searches bracketed from the middle point of each table, doubling the step from its value and halving back | replay of the 56 tables of lib/ (study/constraint_replay.py), whose results follow from the searches' own assumption that every larger offset works | table searches 4,824 to 2,970 transients but 536 to 993 decks; at 0.126 s per transient and 0.16 s per ngspice start, about 160 of 1,050 CPU s | none, where the verdicts are monotonic | no: 80 s on two cores, and a search that meets a non-monotonic verdict would move |
+| constraint searches bracketed from the middle point of each table, doubling the step from its value and halving back | replay of the 56 tables of lib/ (study/constraint_replay.py), whose results follow from the searches' own assumption that every larger offset works | table searches 4,824 to 2,970 transients but 536 to 993 decks; at 0.126 s per transient and 0.16 s per ngspice start, from the searches of the run of 9729224, about 160 of 1,050 CPU s | none, where the verdicts are monotonic | no: 80 s on two cores, and a search that meets a non-monotonic verdict would move |
 | fewer ngspice processes per cell and corner | an ngspice start with the hv models and a cell: 0.16 s, 1,574 decks per run | at most 250 CPU s, most of it in the searches, whose decks must run one after another | none | no |
 | the share deck's measures taken by the post step from written waveforms instead of by ngspice | the deck of e527edc at tt with and without its measures, on one core each | 176 of 888 CPU s at tt are measures, about 530 s over three corners | none if the post step reads the same time points | not built in this work order: the post step would read about 5,000 written vectors per run |
 | share vectors by a stated rule | the domino cells' full lists are 482 of the deck's 1,541 instances, hvd_and8_nora's stated list with its keeper copies 1,027 | a rule could cut at most the 482 | | no: hvd_and8_nora's stated list already misses its worst pair at tt, and its full list takes about 12 CPU hours per corner, so no shorter rule can be shown at ss and ff |
@@ -239,7 +241,7 @@ The whole library of the plan against the run of e527edc: 15 leaf cells, tile8_d
 Measured figures used throughout:
 
 - 1.1 ms per device per simulated ns, the upper end of the 8 and 32-bit stand-ins of the tile and macro (0.85 to 1.09 ms, Keeper and charge-sharing benches, section Tile and macro benches).
-- 4.8 ms per device for an operating point: 176 CPU s for the 36,393 devices of the share deck at tt, with the transient replaced by `op`.
+- 4.8 ms per device for reading a deck and its operating point: 176 CPU s for the 36,393 devices of the share deck of e527edc at tt, with the transient replaced by `op` (of which about 110 s read and expand the netlist).
 - Cycles from completion times of the stand-ins plus a return path read from Liberty at 25 fF (hvd_celem_a twice, the EVAL driver, the carry precharge, hvd_cvalid falling and the BUSY tree: 2.6 ns at tt for a tile and 2.9 ns for the macro, 1.45 times that at ss and 0.7 times at ff). A tile cycle is then 3.6, 5.3 and 2.5 ns with random operands and 4.7, 7.0 and 3.3 ns with the carry through all bits, at tt, ss and ff. A macro cycle is 4.7, 6.9 and 3.3 ns and 9.9, 14.9 and 7.0 ns. The tile's 20 ns time-out, four times its cycle at ss by the plan, agrees.
 - Devices of cells not drawn yet, assumed: hv_inv_x1 2, hv_buf_x4 8, hv_nand2_x1 4, hv_nand4_x1 8, hv_nor2_x1 4, hvs_addcell 44 (a mirror full adder and the VO selection). tile8_dyn 375, tile8_static 390, adder32_dyn and adder32_static 1,510 each. The benches drive each operand rail through a cell of 4 devices on its own supply.
 
@@ -253,7 +255,7 @@ Measured figures used throughout:
 | signoff's checks of the six static cells | 2,082 CPU s of checks other than spec for the seven characterised cells (415 arcs items) | about 470 arcs items for the six, from their arc groups and pins against hvd_cvalid's 44 | 2,358 |
 | drc, lvs, pex, lef and original of the four blocks | routed check of hv_demo: 110 s for 210 devices | 3,785 devices | 1,983 |
 | logic and arcs of the four blocks | none | each block's [[cell]] names its bench, which stands in for logic and arcs (assumed; a whole-vector logic run of adder32_dyn would not fit) | 0 |
-| tile8 bench at three corners (tile8_errors, tile8_timeouts) | 1.1 ms per device and ns, 4.8 ms per device and operating point | 530 devices (tile8_dyn, bench controller, rail drivers); 64 random and 8 directed cycles and 20 ns of start: 288, 415 and 206 ns | 538 |
+| tile8 bench at three corners (tile8_errors, tile8_timeouts) | 1.1 ms per device and ns, 4.8 ms per device and deck | 530 devices (tile8_dyn, bench controller, rail drivers); 64 random and 8 directed cycles and 20 ns of start: 288, 415 and 206 ns | 538 |
 | tile8_static bench at three corners | the same | 460 devices, the same cycles | 467 |
 | adder32 bench at three corners, locked rows and macro table | the same | 2,030 devices (adder32_dyn and 130 rail drivers), four decks per corner; 32 random, 8 directed and 8 withdrawn cycles (twice a random cycle each), 16 constant cycles, 16 idle operand changes of 2 ns and 20 ns of start: 432, 613 and 319 ns | 3,163 |
 | macro table of adder32_static at tt | the same | 1,770 devices; 16 random, 16 constant and 16 idle cycles of 5 ns and 20 ns of start (at all three corners: 1,545) | 523 |
@@ -264,7 +266,7 @@ Measured figures used throughout:
 
 Two cores: the serial steps take 260 s, and the rest, 4,573 CPU s of characterisation, 545 s of project checks and 14,299 s of `signoff run`, runs on both cores, 9,709 s. That is 9,969 s, 166 minutes, against 60 minutes and against the fallback of 110. The nine drawn cells alone already take 71.3 minutes. Of the 95 minutes that the rest of the library adds, the adder32 bench takes 26, the six static cells 33 (characterisation 13, checks 20), the block checks 17, the tile benches 8, the static macro table 4, the KLayout checks 5 and the rest 3.
 
-Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes.
+Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes. For the nine drawn cells alone the same model gives 1,861 s, where the spec check's 1,317 s on eight cores at f3fe98d sets `signoff run`, against the 2,005 s measured on eight cores at f2d22e6. Scaled by that ratio, the whole library takes 3,498 s on eight cores, 58 minutes, within the 60 by 2 minutes.
 
 No change that keeps every table point, corner, vector class, fault entry and limit fits two cores in 110 minutes: the characterisation of the 15 cells and signoff's checks of them alone take 100 minutes of two cores, before any block or its bench. The overrun is on signoff/pending as heavyoxide:budget:ci with these figures.
 
