@@ -418,8 +418,8 @@ The CI-budget work order measured the cost of every step on two cores and projec
    * - 50
      - The CI-budget work order could not reach 60 minutes on two cores with its candidates. At the shared review CI took 2,213 s with eight leaf cells. The adder32 bench, the tile benches and a second random-operand bench for the macro table overran the rest even with the searches and the share deck cut by 550 s, and the KLayout LVS deck and the pex vectors were not in the projection.
      - serious
-     - One set of adder32_dyn decks serves the locked rows and the macro table, with constant and idle segments appended, and the projection holds the KLayout LVS deck and the pex vectors. Of the candidates, the share deck's shorter cycles were kept (5 % of its CPU, no judged figure moved). Bracketed constraint searches, fewer processes and settle steps that wait only where the output moves were measured or replayed and not kept, and a share rule for hvd_and8_nora can't be shown at ss and ff within reach. The projection does not fit two cores in 60 minutes, nor in 110, and the overrun is on signoff/pending.
-     - The projection in Results, section CI budget, from the two-core run of e527edc (71.3 minutes for the nine drawn cells): 166 minutes on two cores and 58 on eight for the whole library, each line scaled from a measured figure. Pending: heavyoxide:budget:ci.
+     - One set of adder32_dyn decks serves the locked rows and the macro table, with constant and idle segments appended, and the projection holds the KLayout LVS deck and the pex vectors. Of the candidates, the share deck's shorter cycles were kept (5 % of its CPU, no judged figure moved). Bracketed constraint searches, fewer processes and settle steps that wait only where the output moves were measured or replayed and not kept, and a share rule for hvd_and8_nora can't be shown at ss and ff within reach. The projection does not fit two cores in 60 minutes, nor in 110, and on eight cores it lies at the 60. The overrun is on signoff/pending.
+     - The projection in Results, section CI budget, from the two-core run of e527edc (71.3 minutes for the nine drawn cells): 166 minutes on two cores and 58 to 64 on eight for the whole library, each line scaled from a measured figure. Pending: heavyoxide:budget:ci.
    * - 51
      - The share deck moves the operands 3 ns before EVAL rises. Their edges kick the discharged stack nodes of hvd_carry below ground, and leakage takes ns to pull them back, so with the operands 1.5 ns ahead the worst glitch of x1 at ss is 10.09 % of VDD, past charge_share's 10 %, against 9.16 % at 3 ns. In the macro the operands may move until REQ rises, and EVAL follows REQ within the controller's delay.
      - serious

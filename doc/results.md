@@ -145,20 +145,20 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 The run of e527edc on two cores, against the two-core run of 9729224. Each make target prints its start time, so the steps of make are read from the log.
 
-| step | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) |
-|---|---|---|---|
-| install (pip) | 3 | 4 | 3 |
-| test (`make test`) | 33 | 60 | 34 |
-| make: GDS, LEF and diffusion check | 2 | | 2 |
-| make: characterisation | 1,542 | 1,614 | 427 |
-| make: Verilog and bench decks | 1 | | 1 |
-| make: flow of hv_demo, tap check and bench | 130 | about 124 | 110 |
-| make: `signoff run` | 2,563 | about 2,842 | 1,428 |
-| make, whole | 4,238 | 4,590 | 1,968 |
-| cost table | 1 | | 0 |
-| whole of .ci/run | 4,275 | 4,654 | 2,005 |
+| step | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
+|---|---|---|---|---|
+| install (pip) | 3 | 4 | 3 | 3 |
+| test (`make test`) | 33 | 60 | 34 | 32 |
+| make: GDS, LEF and diffusion check | 2 | | 2 | 1 |
+| make: characterisation | 1,542 | 1,614 | 427 | 386 |
+| make: Verilog and bench decks | 1 | | 1 | 0 |
+| make: flow of hv_demo, tap check and bench | 130 | about 124 | 110 | 97 |
+| make: `signoff run` | 2,563 | about 2,842 | 1,428 | 1,667 |
+| make, whole | 4,238 | 4,590 | 1,968 | 2,151 |
+| cost table | 1 | | 0 | 0 |
+| whole of .ci/run | 4,275 | 4,654 | 2,005 | 2,186 |
 
-f2d22e6 differs from e527edc only in documents, study scripts and the cost table's bench column, and its run on all eight cores of the machine was green with the same verdict. On eight cores the spec check took 1,182 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s.
+f2d22e6 and 58b909a differ from e527edc only in documents, study scripts and the cost table's bench column, and their runs on all eight cores of the machine were green with the same verdict. On eight cores the spec check took 1,182 s and 1,351 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s. The two eight-core runs of the same code differ by 9 %.
 
 Two cores took 71.3 minutes for the nine drawn cells, past the 60 minutes that CI may take. Nothing in this landing changes a cell or a Liberty table, so of the 6.3 minutes against 9729224 the share deck's shorter cycles account for about 1.3 (160 CPU s on two cores), and the rest is the spread of run times on this machine: the logic check took 508 s against 1,296 s with the same cells and Liberty. The overrun is on signoff/pending as heavyoxide:budget:ci, with the projection below.
 
@@ -266,7 +266,7 @@ Measured figures used throughout:
 
 Two cores: the serial steps take 260 s, and the rest, 4,573 CPU s of characterisation, 545 s of project checks and 14,299 s of `signoff run`, runs on both cores, 9,709 s. That is 9,969 s, 166 minutes, against 60 minutes and against the fallback of 110. The nine drawn cells alone already take 71.3 minutes. Of the 95 minutes that the rest of the library adds, the adder32 bench takes 26, the six static cells 33 (characterisation 13, checks 20), the block checks 17, the tile benches 8, the static macro table 4, the KLayout checks 5 and the rest 3.
 
-Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes. For the nine drawn cells alone the same model gives 1,861 s, where the spec check's 1,317 s on eight cores at f3fe98d sets `signoff run`, against the 2,005 s measured on eight cores at f2d22e6. Scaled by that ratio, the whole library takes 3,498 s on eight cores, 58 minutes, within the 60 by 2 minutes.
+Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes. For the nine drawn cells alone the same model gives 1,861 s, where the spec check's 1,317 s on eight cores at f3fe98d sets `signoff run`, against the 2,005 s measured on eight cores at f2d22e6. Scaled by that ratio, the whole library takes 3,498 s on eight cores, 58 minutes. Scaled by the second eight-core run, of 58b909a (2,186 s), it takes 3,814 s, 64 minutes. The eight-core projection is therefore at the limit of 60 minutes, inside it by 2 minutes on the faster run and past it by 4 on the slower, and it stands on signoff/pending with the two-core overrun.
 
 No change that keeps every table point, corner, vector class, fault entry and limit fits two cores in 110 minutes: the characterisation of the 15 cells and signoff's checks of them alone take 100 minutes of two cores, before any block or its bench. The overrun is on signoff/pending as heavyoxide:budget:ci with these figures.
 
