@@ -11,6 +11,7 @@ import csv
 import json
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 KINDS = {"arc": "delay tables", "constraint": "constraint searches", "capacitance": "capacitance",
@@ -42,7 +43,8 @@ def characteriser(path):
             raise CostError(f"{path}:{number}: garbled row {row}") from None
         if kind not in KINDS or not cell or not corner or seconds < 0:
             raise CostError(f"{path}:{number}: garbled row {row}")
-        found.setdefault((cell, corner), {})[kind] = found.get((cell, corner), {}).get(kind, 0.0) + seconds
+        kinds = found.setdefault((cell, corner), {})
+        kinds[kind] = kinds.get(kind, 0.0) + seconds
     return found
 
 
@@ -71,10 +73,7 @@ def deck_run(folder, extracted):
     stops = TRAN.findall(text)
     if not cells or len(stops) != 1:
         raise CostError(f"{deck}: {len(cells)} instances and {len(stops)} transients")
-    counts = {}
-    for cell in cells:
-        counts[cell] = counts.get(cell, 0) + 1
-    total = sum(devices(cell, extracted) * n for cell, n in counts.items())
+    total = sum(devices(cell, extracted) * n for cell, n in Counter(cells).items())
     value, unit = stops[0]
     return float(cpu[0]), total, float(value) * UNIT_NS[unit or None]
 
@@ -109,7 +108,7 @@ def table(characterised, runs, seconds):
         values = [kinds.get(kind, 0.0) for kind in KINDS]
         lines.append(f"| {cell} | {corner} | " + " | ".join(f"{v:.1f}" for v in values) + f" | {sum(values):.1f} |")
     total = sum(sum(kinds.values()) for kinds in characterised.values())
-    lines += [f"| all | | " + " | ".join(f"{sum(k.get(kind, 0.0) for k in characterised.values()):.1f}" for kind in KINDS)
+    lines += ["| all | | " + " | ".join(f"{sum(k.get(kind, 0.0) for k in characterised.values()):.1f}" for kind in KINDS)
               + f" | {total:.1f} |", ""]
     lines += ["| bench | run | analysis CPU s | devices | simulated ns | ms per device per ns |", "|---|---|---|---|---|---|"]
     for (bench, run), (cpu, count, ns) in runs.items():
