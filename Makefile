@@ -27,7 +27,7 @@ verilog: lib
 	@echo "== make $@ starts at $$(date +%T)"
 	$(PYTHON) -m heavyoxide.verilog
 
-# Keeper and charge-sharing decks of the dynamic cells
+# Keeper and charge-sharing deck pieces of the dynamic cells
 benches:
 	@echo "== make $@ starts at $$(date +%T)"
 	$(PYTHON) -m heavyoxide.benches write
@@ -45,6 +45,7 @@ update: views lib verilog benches
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
+	rm -f benches/*.sp
 	cp build/benches/*.sp benches/
 
 test:

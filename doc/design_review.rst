@@ -425,3 +425,38 @@ The CI-budget work order measured the cost of every step on two cores and projec
      - serious
      - None yet. The macro's datasheet must state an operand set-up before REQ at which charge_share holds, and the share deck must run at it.
      - Pending: heavyoxide:case:share_data_setup, with study/share_setup.sh.
+
+Share classes and deck pieces
+-----------------------------
+
+The plan's budget review replaced hvd_and8_nora's stated share list with one pair per class, checked outside CI, and capped every bench run at 300 CPU s at ss. Findings 22 to 24 of the shared design review are rows 52 to 54. Row 55 was found by the first run of the class check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The class check could keep a pair over the limit out of CI. A drawn pair at 10.04 % of VDD against a listed pair at 9.95 % beats it by 0.09 points, under a tolerance of 0.1 points, so charge_share goes on passing. A pair past the tolerance only became a listed miss and never joined CI, and a uniform draw of 2,000 of the 65,280 pairs gives the 32 worst pairs about one draw between them.
+     - serious
+     - 25 pairs are drawn from every class of xa and xb, with a generator seeded by the seed and the class. Every drawn pair that beats its class's listed pair, by any amount, is written to benches/hvd_and8_nora_drawn.txt and joins the share list, so charge_share judges it at every corner.
+     - tests/test_benches.py, a drawn pair 0.001 points above its listed pair (joins) and one 0.001 points below (does not), and the worst drawn pair picked in either order. The class check run at ss and charge_share at every corner (Keeper and charge-sharing benches, section hvd_and8_nora).
+   * - 53
+     - Splitting a tile or macro deck by vector range could drop a two-cycle case. A cut right after a withdrawn cycle starts the next piece from a clean precharge, so the cycle that meets new operands t_withdraw later is never simulated, and every piece's first cycle misstates the charge left on the stack nodes in the constant-data case.
+     - minor
+     - A tile or macro deck is cut only after a completed cycle, a withdrawn cycle stays with the one after it, and each piece starts with an unscored warm-up cycle on the previous operands. The keeper and share pieces are cut between instances, and each instance runs both of its cycles inside one piece.
+     - tests/test_benches.py, every instance numbered once across the pieces of each bench. Pending: the tile8 and adder32 benches.
+   * - 54
+     - With the C0 strap cut, about one random cycle in four waits out the 20 ns time-out, so a faulted piece of the tile deck could run for 400 to 500 CPU s at ss, past the cap of 300.
+     - minor
+     - None. A faulted run stops at its first time-out, so it never runs longer than its clean piece, and the cap names faulted runs.
+     - Pending: heavyoxide:fault:c0_cut, whose tile bench must stop at the first time-out.
+   * - 55
+     - The class list did not shrink hvd_and8_nora's share list. The plan expected about 200 pairs, but a listed pair with the stack's other gates low is rarely the worst of its class. In the class check at ss, a drawn pair beat the listed pair in 122 of the 160 classes, by up to 0.674 points of VDD, and 966 drawn pairs joined the list. The largest excesses are in classes with no device conducting from the foot, where a first vector with the upper devices high joins stack nodes that the class counts as untouched.
+     - minor
+     - None in this work order. Every pair that beat its class stays in the list, as row 52 requires, so the list holds 1,085 pairs, and the share bench's cost is measured with them (Keeper and charge-sharing benches, section Cost). The largest figure of any drawn pair, 5.75 % of VDD, is far from charge_share's 10 %.
+     - The class check run at ss and charge_share at every corner. The CI budget carries the measured cost: heavyoxide:budget:ci.

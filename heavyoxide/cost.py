@@ -1,10 +1,12 @@
-"""Cost table of a CI run: CPU seconds of the characteriser per cell, corner and part, of each bench deck
+"""Cost table of a CI run: CPU seconds of the characteriser per cell, corner and part, of each bench piece
 per corner with its cost per device and simulated ns, and the seconds of each check of signoff run.
 
-Reads what the run left in build/: the characteriser's cost.csv, the run logs of signoff's spec check
-and signoff's report.json. A bench run's figure is ngspice's "Total analysis time", printed by `rusage
-time` at the end of each deck: the CPU time of its operating point and transient, without the measures
-that follow. Every input must be there and parse; a missing or garbled one fails.
+Reads what the run left in build/: the characteriser's cost.csv, the piece runs of signoff's spec check
+with the CPU and wall seconds that the bench command wrote for them, and signoff's report.json. A
+piece's analysis figure is ngspice's "Total analysis time", printed by `rusage time` at the end of each
+deck: the CPU time of its operating point and transient, without the measures that follow. Its process
+figure is the user and system time of the whole ngspice process, summed over its threads. Every input
+must be there and parse; a missing or garbled one fails.
 """
 import argparse
 import csv
@@ -13,6 +15,8 @@ import re
 import sys
 from collections import Counter
 from pathlib import Path
+
+from .benches import WHOLE
 
 KINDS = {"arc": "delay tables", "constraint": "constraint searches", "capacitance": "capacitance",
          "leakage": "leakage"}
@@ -78,13 +82,48 @@ def deck_run(folder, extracted):
     return float(cpu[0]), total, float(value) * UNIT_NS[unit or None]
 
 
+def timings(path):
+    """{piece: (process CPU seconds, wall seconds)} from the pieces.csv of a bench run, with its whole row."""
+    path = Path(path)
+    if not path.is_file():
+        raise CostError(f"{path} is missing")
+    found = {}
+    for number, row in enumerate(csv.DictReader(path.read_text().splitlines()), start=2):
+        try:
+            found[row["piece"]] = (float(row["cpu_s"]), float(row["wall_s"]))
+        except (KeyError, TypeError, ValueError):
+            raise CostError(f"{path}:{number}: garbled row {row}") from None
+    if WHOLE not in found or len(found) < 2:
+        raise CostError(f"{path} has no piece or no {WHOLE} row")
+    return found
+
+
 def benches(spec, extracted):
-    """{(bench, run folder name): (CPU seconds, devices, simulated ns)} of every run under spec."""
+    """{(bench, run, piece): (analysis CPU s, process CPU s, wall s, devices, simulated ns)} of every piece
+    run under spec, and the whole of each run under piece WHOLE with its process CPU and wall seconds."""
     spec = Path(spec)
-    runs = sorted(path.parent for path in spec.glob("*/*/run.sp"))
-    if not runs:
+    pieces = sorted(path.parent for path in spec.glob("*/*/*/run.sp"))
+    if not pieces:
         raise CostError(f"no bench run under {spec}")
-    return {(run.parent.name, run.name): deck_run(run, extracted) for run in runs}
+    found = {}
+    for run in sorted({piece.parent for piece in pieces}):
+        times = timings(run / "pieces.csv")
+        names = {piece.name for piece in pieces if piece.parent == run}
+        if names != set(times) - {WHOLE}:
+            raise CostError(f"{run / 'pieces.csv'} does not list the pieces run in {run}")
+        for name in sorted(names):
+            cpu, count, ns = deck_run(run / name, extracted)
+            found[run.parent.name, run.name, name] = (cpu, *times[name], count, ns)
+        found[run.parent.name, run.name, WHOLE] = (None, *times[WHOLE], None, None)
+    return found
+
+
+def largest_piece(runs, corner="ss"):
+    """(process CPU seconds, key) of the costliest piece run at a corner."""
+    found = [(values[1], key) for key, values in runs.items() if key[2] != WHOLE and key[1].startswith(corner)]
+    if not found:
+        raise CostError(f"no bench piece run at {corner}")
+    return max(found)
 
 
 def checks(path):
@@ -110,9 +149,16 @@ def table(characterised, runs, seconds):
     total = sum(sum(kinds.values()) for kinds in characterised.values())
     lines += ["| all | | " + " | ".join(f"{sum(k.get(kind, 0.0) for k in characterised.values()):.1f}" for kind in KINDS)
               + f" | {total:.1f} |", ""]
-    lines += ["| bench | run | analysis CPU s | devices | simulated ns | ms per device per ns |", "|---|---|---|---|---|---|"]
-    for (bench, run), (cpu, count, ns) in runs.items():
-        lines.append(f"| {bench} | {run} | {cpu:.1f} | {count} | {ns:g} | {1000 * cpu / count / ns:.3g} |")
+    lines += ["| bench | run | piece | analysis CPU s | process CPU s | wall s | devices | simulated ns | "
+              "ms per device per ns |", "|---|---|---|---|---|---|---|---|---|"]
+    for (bench, run, piece), (analysis, cpu, wall, count, ns) in runs.items():
+        if piece == WHOLE:
+            lines.append(f"| {bench} | {run} | {piece} | | {cpu:.1f} | {wall:.1f} | | | |")
+        else:
+            lines.append(f"| {bench} | {run} | {piece} | {analysis:.1f} | {cpu:.1f} | {wall:.1f} | {count} | {ns:g} | "
+                         f"{1000 * analysis / count / ns:.3g} |")
+    cpu, (bench, run, piece) = largest_piece(runs)
+    lines += ["", f"costliest piece at ss: {bench} {run} {piece}, {cpu:.1f} process CPU s (the plan's cap is 300)"]
     lines += ["", "| signoff check | seconds |", "|---|---|"]
     lines += [f"| {name} | {value:.0f} |" for name, value in sorted(seconds.items(), key=lambda item: -item[1])]
     return "\n".join(lines) + "\n"

@@ -42,52 +42,154 @@ def test_share_pairs_cover_every_first_cycle():
 
 @pytest.mark.parametrize("cells", [None, [NORA]])
 def test_every_measured_output_is_printed_once(cells):
-    for name, (write, kind) in benches.DECKS.items():
-        text = write(cells)
-        count = int(re.search(r'held_outputs = (\d+)', text)[1])
-        assert len(re.findall(rf'echo "{kind}_', text)) == count
-        assert len(re.findall(r'echo "droop_', text)) == count
+    for bench, kind in benches.DECKS.items():
+        for name, text in benches.PIECES[bench](cells):
+            count = int(re.search(r'held_outputs = (\d+)', text)[1])
+            assert len(re.findall(rf'echo "{kind}_', text)) == count
+            assert len(re.findall(r'echo "droop_', text)) == count
 
 
 # The cost table of CI reads each run's CPU time, which ngspice prints once at the end of the control block
-def test_every_deck_prints_its_cpu_time_once():
-    for name, (write, _) in benches.DECKS.items():
-        lines = write(None).splitlines()
-        assert lines.count("rusage time") == 1 and lines[lines.index("rusage time") + 1] == ".endc"
+def test_every_piece_prints_its_cpu_time_once_and_holds_one_thread():
+    for bench in benches.DECKS:
+        for name, text in benches.PIECES[bench]():
+            lines = text.splitlines()
+            assert lines.count("rusage time") == 1 and lines[lines.index("rusage time") + 1] == ".endc"
+            assert lines[lines.index(".control") + 1] == "set num_threads=1"
+
+
+# PIECES
+@pytest.mark.parametrize("bench", ["keeper", "share"])
+def test_pieces_hold_one_cell_each_and_number_every_instance_once(bench):
+    numbers = []
+    for name, text in benches.PIECES[bench]():
+        cells = set(re.findall(r"(?m)^X\d+ .* (\w+)$", text))
+        assert len(cells) == 1 and name.startswith(f"{bench}_{cells.pop()}_")
+        found = [int(number) for number in re.findall(r"(?m)^X(\d+) ", text)]
+        first, last = map(int, re.search(r"instances (\d+) to (\d+);", text.splitlines()[0]).groups())
+        assert found == list(range(first, last + 1))
+        numbers += found
+    assert numbers == list(range(len(numbers)))
+
+
+def test_pieces_stay_within_their_device_budget():
+    for bench in benches.DECKS:
+        for name, text in benches.PIECES[bench]():
+            cells = re.findall(r"(?m)^X\d+ .* (\w+)$", text)
+            assert len(cells) * benches.transistors(cells[0]) <= benches.PIECE_DEVICES, name
+    assert len([name for name, _ in benches.share_pieces([NORA])]) >= 2
+
+
+def test_ranges_cut_at_the_budget():
+    assert benches.ranges([(3, "a"), (1, "b"), (1, "c")], 4) == [["a", "b"], ["c"]]
+    assert benches.ranges([(5, "a"), (1, "b")], 4) == [["a"], ["b"]]
+    assert benches.ranges([], 4) == []
 
 
 def committed_cells():
-    text = (ROOT / "benches/share.sp").read_text()
+    text = "".join(path.read_text() for path in (ROOT / "benches").glob("share_*.sp"))
     return [name for name in benches.DYNAMIC if f" {name}\n" in text]
 
 
-def test_default_decks_are_the_committed_ones(tmp_path, monkeypatch):
+def test_default_pieces_are_the_committed_ones(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "DRAWN", committed_cells())
+    (tmp_path / "share_stale_9.sp").write_text("stale")
     assert benches.main(["write", "--out", str(tmp_path)]) == 0
-    for bench in benches.DECKS:
-        assert (tmp_path / f"{bench}.sp").read_text() == (ROOT / f"benches/{bench}.sp").read_text()
+    written = {path.name: path.read_text() for path in tmp_path.glob("*.sp")}
+    assert written == {path.name: path.read_text() for path in (ROOT / "benches").glob("*.sp")}
 
 
-def test_default_decks_hold_only_drawn_cells(monkeypatch):
+def test_default_pieces_hold_only_drawn_cells(monkeypatch):
     monkeypatch.setattr(build, "DRAWN", [name for name in build.DRAWN if name != NORA])
-    assert NORA not in benches.keeper_deck() and NORA not in benches.share_deck()
+    for bench in benches.DECKS:
+        assert not any(NORA in text for _, text in benches.PIECES[bench]())
     monkeypatch.setattr(build, "DRAWN", [*build.DRAWN, NORA])
-    assert NORA in benches.keeper_deck()
+    assert any(NORA in text for _, text in benches.keeper_pieces())
 
 
-# STATED LISTS OF hvd_and8_nora
+# SHARE CLASSES OF hvd_and8_nora
 def nora(bits):
     return {f"V{bit}": int(value) for bit, value in enumerate(bits)}
 
 
-def test_nora_share_list_is_stated():
+def test_a_four_device_stack_has_80_classes_that_split_its_pairs():
+    for node in ("xa", "xb"):
+        classes = benches.share_classes(node)
+        assert len(classes) == len(set(classes)) == 80
+        # every pair whose second vector keeps the node high, in exactly one class
+        assert sum(len(benches.class_members(share_class)) for share_class in classes) == 16 * 15 * 16 * 16
+
+
+def test_no_second_vector_completes_its_nodes_nibble():
+    for node, (pins, _) in benches.STACKS.items():
+        for share_class in benches.share_classes(node):
+            members = benches.class_members(share_class)
+            assert benches.listed_pair(share_class) in members
+            assert not any(all(second[pin] for pin in pins) for _, second in members)
+            assert all(node in [held.net for held in benches.held(NORA, second)] for _, second in members)
+
+
+def test_unknown_node_fails():
+    with pytest.raises(BenchError, match="no n-stage node xc"):
+        benches.share_classes("xc")
+    with pytest.raises(BenchError, match="no n-stage node Y"):
+        benches.class_of("Y", ALL_HIGH, ALL_LOW)
+
+
+def test_class_of_counts_from_the_foot_and_from_the_node():
+    # xa runs from V0 at the node down to V3 above the foot
+    share_class = benches.class_of("xa", nora("01111100"), nora("11101111"))
+    assert (share_class.up, share_class.down, share_class.other_first, share_class.other_second) == (3, 3, 0, 1)
+    share_class = benches.class_of("xb", nora("10000111"), nora("11111110"))
+    assert (share_class.up, share_class.down, share_class.other_first, share_class.other_second) == (3, 3, 0, 1)
+    assert benches.listed_pair(share_class) == (nora("00000111"), nora("11111110"))
+    with pytest.raises(BenchError, match="completes the nibble of xa"):
+        benches.class_of("xa", ALL_LOW, nora("11110000"))
+
+
+def test_draws_are_fixed_by_the_seed_and_the_class():
+    share_class = benches.share_classes("xb")[0]
+    drawn = benches.drawn_pairs(share_class)
+    assert len(drawn) == benches.DRAWS and drawn == benches.drawn_pairs(share_class)
+    assert drawn != benches.drawn_pairs(share_class, seed=2)
+    small = benches.ShareClass("xa", 4, 3, 1, 1)
+    assert benches.drawn_pairs(small) == [benches.listed_pair(small)] == [(ALL_HIGH, nora("11101111"))]
+
+
+def test_nora_share_list_holds_the_classes_y_and_the_full_lists_worst():
     pairs = [(first, second) for name, first, second in share_vectors([NORA])]
-    assert len(pairs) == 961
+    keys = {(benches.bits(first), benches.bits(second)) for first, second in pairs}
+    assert len(keys) == len(pairs)
+    listed = [benches.listed_pair(share_class) for node in ("xa", "xb") for share_class in benches.share_classes(node)]
+    drawn = [(first, second) for _, first, second in benches.read_drawn()]
+    worst = [(nora(first), nora(second)) for first, second in benches.FULL_LIST_WORST.values()]
+    every = [*listed, *benches.y_pairs(), *worst, *drawn]
+    expected = {(benches.bits(first), benches.bits(second)) for first, second in every}
+    assert keys == expected
     assert SERIES_NODE_PAIR == (nora("11111111"), nora("00001111")) and SERIES_NODE_PAIR in pairs
-    seconds = [second for _, second in pairs]
-    assert nora("00000000") in seconds and nora("11110110") in seconds
-    assert nora("01100010") not in seconds and nora("11111111") not in seconds
-    assert (nora("00001111"), nora("00000000")) in pairs and (nora("01100010"), nora("00000000")) not in pairs
+    assert (nora("01111100"), nora("11101111")) in pairs and (nora("00001110"), nora("11110001")) in pairs
+
+
+def test_drawn_pairs_join_the_share_list(tmp_path, monkeypatch):
+    path = tmp_path / "drawn.txt"
+    path.write_text("# written by the class check\n01001100 00011111 xa 0.5054 0.4916\n")
+    monkeypatch.setattr(benches, "DRAWN_PAIRS", path)
+    assert (nora("01001100"), nora("00011111")) in benches.nora_share_pairs()
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "missing"),
+    ("01001100 00011111 xa 0.5054\n", "garbled"),
+    ("01001100 00011111 xc 0.5054 0.4916\n", "garbled"),
+    ("0100110 00011111 xa 0.5054 0.4916\n", "not a state"),
+    ("01001100 11110000 xa 0.5054 0.4916\n", "completes the nibble"),
+])
+def test_drawn_pairs_missing_or_garbled_fail(tmp_path, text, says):
+    path = tmp_path / "drawn.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=says):
+        benches.read_drawn(path)
 
 
 def test_nora_keeper_list_is_stated():
@@ -103,15 +205,57 @@ def test_nora_nodes_hold_by_nibble():
     assert held(NORA, ALL_HIGH) == [] and len(held(NORA, ALL_LOW)) == 3
 
 
+# CLASS CHECK
+XA = benches.ShareClass("xa", 2, 1, 0, 1)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_class_check_picks_the_worst_drawn_pair_in_either_order(order):
+    figures = {"0_xa": 5.0, "1_xa": 4.0, "2_xa": 6.5}
+    result, = benches.judge_classes({XA: (0, list(order))}, figures)
+    assert (result.worst, result.worst_index, result.excess) == (6.5, 2, 1.5)
+    assert result.joined == [(2, 6.5)]
+
+
+def test_a_drawn_pair_just_above_its_listed_pair_joins_and_one_just_below_does_not():
+    figures = {"0_xa": 5.0, "1_xa": 5.001, "2_xa": 4.999, "3_xa": 5.0}
+    result, = benches.judge_classes({XA: (0, [1, 2, 3])}, figures)
+    assert result.joined == [(1, 5.001)]
+
+
+def test_class_check_without_a_figure_fails():
+    with pytest.raises(BenchError, match="no figure 2_xa"):
+        benches.judge_classes({XA: (0, [1, 2])}, {"0_xa": 5.0, "1_xa": 4.0, "2_xb": 9.0})
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no held_outputs"),
+    (run_text("glitch", {"0_xa": 1.0}).replace("glitch_0_xa = 1.0", "glitch_0_xa = 1.0V"), "no number"),
+    (run_text("glitch", {"0_xa": 1.0}, count=2), "1 out figures for 2"),
+])
+def test_class_check_with_a_missing_or_garbled_log_fails(text, says):
+    with pytest.raises(BenchError, match=says):
+        benches.outputs(text, "pairs")
+
+
+def test_class_plan_runs_each_pair_once():
+    pairs, plan = benches.class_plan(count=3)
+    keys = [(benches.bits(first), benches.bits(second)) for first, second in pairs]
+    assert len(keys) == len(set(keys)) and len(plan) == 160
+    for share_class, (listed, drawn) in plan.items():
+        assert pairs[listed] == benches.listed_pair(share_class) and 1 <= len(drawn) <= 3
+        assert all(benches.class_of(share_class.node, *pairs[index]) == share_class for index in drawn)
+
+
 def test_inner_holds_are_probed_in_the_free_copy(tmp_path):
     assert benches.main(["write", "--cells", NORA, "--out", str(tmp_path)]) == 0
-    text = (tmp_path / "share.sp").read_text()
+    text = "".join(path.read_text() for path in sorted(tmp_path.glob("share_*.sp")))
     holds = re.findall(r"(?m)^VK(\d+) x(\d+)\.(\w+) 0 (\S+)$", text)
-    assert len(holds) == int(re.search(r'inner_holds = (\d+)', text)[1]) == 33
+    assert len(holds) == sum(map(int, re.findall(r'inner_holds = (\d+)', text))) == 33
     for number, instance, net, level in holds:
         assert number == instance and level == {"ka": "{vdd}", "kb": "{vdd}", "yn": "0"}[net]
         assert re.search(rf"(?m)^meas tran probe\w+ FIND v\(x{int(number) - 1}\.{net}\) ", text)
-    assert "VK" not in (tmp_path / "keeper.sp").read_text()
+    assert not any("VK" in path.read_text() for path in tmp_path.glob("keeper_*.sp"))
 
 
 # FULL PAIR LIST OF ONE CELL
@@ -166,7 +310,7 @@ def test_just_past_the_limit_is_printed_past_it(tmp_path):
 @pytest.mark.parametrize("text, says", [
     ("", "no held_outputs"),
     (run_text("hold", {"0_y": 1.0}, count=2), "1 out figures for 2"),
-    (run_text("hold", {}, count=0), "0 out figures for 0"),
+    (run_text("hold", {}, count=0), "no out figure"),
     (run_text("hold", {"0_y": 1.0}).replace("hold_0_y = 1.0", "hold_0_y = nan"), "nan"),
     (run_text("hold", {"0_y": 1.0}).replace("hold_0_y = 1.0", "hold_0_y = 1.0V"), "no number"),
     (run_text("glitch", {"0_y": 1.0}), "0 out figures"),
@@ -377,3 +521,74 @@ def test_rising_keeper_slowdown_agrees_with_the_currents(tmp_path):
     hand = 100 * (integral(tmp_path / "keeper.txt") / integral(tmp_path / "bare.txt") - 1)
     assert found["slowdown"] > 0 and hand > 0
     assert found["slowdown"] == pytest.approx(hand, rel=SLOWDOWN_BAND)
+
+
+# PIECES OF ONE RUN
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_takes_the_worst_over_the_pieces_in_either_order(order):
+    texts = [run_text("glitch", {"0_y": 3.0, "1_y": 2.0}) + effect_text({"2_y": 0.3}, {"2_y": 4.0}),
+             run_text("glitch", {"5_xa": 7.5})]
+    printed = benches.report("share", [texts[k] for k in order])
+    assert "worst output: 5_xa\nout_max_pct = 7.5\nnode_droop_max_pct = 3.75\n" in printed
+    assert "keeper_ratio_max = 0.3\n" in printed and "keeper_slowdown_max_pct = 4\n" in printed
+
+
+@pytest.mark.parametrize("texts, says", [
+    ([run_text("glitch", {"0_y": 3.0}), run_text("glitch", {"0_y": 1.0})], "0_y is printed by two runs"),
+    ([run_text("glitch", {"0_y": 3.0}), run_text("glitch", {"1_y": 1.0})], "no ratio figure"),
+    ([run_text("glitch", {"0_y": 3.0}) + "ratio_1_y = 0.2\n", run_text("glitch", {"2_y": 1.0})], "no evaluations"),
+    ([], "no run"),
+])
+def test_report_of_missing_or_clashing_pieces_fails(texts, says):
+    with pytest.raises(BenchError, match=says):
+        benches.report("share", texts)
+
+
+def test_run_without_signoffs_files_fails(tmp_path):
+    with pytest.raises(BenchError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST not set"):
+        benches.run_bench("share", {"SIGNOFF_DIR": str(tmp_path)})
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    with pytest.raises(BenchError, match="no deck piece of share"):
+        benches.run_bench("share", environment, folder=tmp_path)
+    (tmp_path / "share_hvd_pch_0.sp").write_text("Title\n.end\n")
+    with pytest.raises(BenchError, match="no header"):
+        benches.run_bench("share", environment, folder=tmp_path)
+
+
+HEADER = ".lib cornerMOShv.lib mos_tt\n.temp 25\n.param vdd=3.3\n"
+
+
+def schematic_files(tmp_path, cell):
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text(open_schematic(cell, [], []))
+    return tmp_path / "header.spice", tmp_path / "cells.spice"
+
+
+# RUN: the share pieces of hvd_pch on its schematic at tt, two at a time, as signoff's command runs them
+def test_pieces_run_side_by_side_and_report(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    header, netlist = schematic_files(tmp_path, "hvd_pch")
+    decks = benches.share_pieces(["hvd_pch"])
+    pairs = benches.share_vectors(["hvd_pch"])
+    decks.append(("share_hvd_pch_copy", benches.share_text(pairs, None, 100, "Charge sharing of hvd_pch again")))
+    runs = benches.run_pieces(decks, tmp_path / "run", header, netlist, 2)
+    assert [run.name for run in runs] == ["share_hvd_pch_0", "share_hvd_pch_copy"]
+    assert all(run.cpu > 0 and run.wall > 0 for run in runs)
+    times = (tmp_path / "run" / "pieces.csv").read_text().splitlines()
+    assert times[0] == "piece,cpu_s,wall_s" and times[-1].startswith("whole,") and len(times) == 4
+    printed = benches.report("share", [run.log() for run in runs])
+    out = float(re.search(r"out_max_pct = (\S+)", printed)[1])
+    assert 0 <= out < 10 and "keeper_ratio_max = " in printed
+    # the copy repeats the pairs under other numbers, and must give their figures
+    first, again = (benches.outputs(run.log(), "share")[0] for run in runs)
+    assert sorted(first.values()) == pytest.approx(sorted(again.values()), abs=1e-3)
+
+
+def test_a_piece_that_fails_fails_the_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    header, netlist = schematic_files(tmp_path, "hvd_pch")
+    name, deck = benches.share_pieces(["hvd_pch"])[0]
+    broken = deck.replace(" hvd_pch\n", " nocell\n", 1)
+    with pytest.raises(BenchError, match="share_broken"):
+        benches.run_pieces([(name, deck), ("share_broken", broken)], tmp_path / "run", header, netlist, 2)

@@ -78,6 +78,48 @@ def test_no_bench_run_fails(tmp_path):
         cost.benches(tmp_path / "spec", tmp_path)
 
 
+# BENCH PIECES: each piece in its own folder, and the command's pieces.csv beside them
+TIMES = "piece,cpu_s,wall_s\nshare_a,9.5,10.0\nshare_b,4.0,4.5\nwhole,13.5,10.5\n"
+
+
+def pieces_run(tmp_path, times=TIMES, run="ss"):
+    for name in ("share_a", "share_b"):
+        write(tmp_path / "spec" / "share" / run / name / "run.sp", DECK)
+        write(tmp_path / "spec" / "share" / run / name / "run.log", LOG)
+    if times is not None:
+        write(tmp_path / "spec" / "share" / run / "pieces.csv", times)
+    _, extracted = bench_run(tmp_path / "cells")
+    return tmp_path / "spec", extracted
+
+
+def test_pieces_carry_their_process_time_and_the_whole_run(tmp_path):
+    spec, extracted = pieces_run(tmp_path)
+    runs = cost.benches(spec, extracted)
+    assert runs["share", "ss", "share_a"] == (6.5, 9.5, 10.0, 7, 12.0)
+    assert runs["share", "ss", "whole"] == (None, 13.5, 10.5, None, None)
+    assert cost.largest_piece(runs) == (9.5, ("share", "ss", "share_a"))
+
+
+@pytest.mark.parametrize("times, message", [
+    (None, "missing"), ("piece,cpu_s,wall_s\nshare_a,9.5,10.0\nshare_b,4.0,4.5\n", "no whole row"),
+    (TIMES.replace("share_b,4.0", "share_b,fast"), "garbled"),
+    (TIMES.replace("share_b,", "share_c,"), "does not list")])
+def test_pieces_without_their_times_fail(tmp_path, times, message):
+    spec, extracted = pieces_run(tmp_path, times)
+    with pytest.raises(CostError, match=message):
+        cost.benches(spec, extracted)
+
+
+@pytest.mark.parametrize("order", [("share_a", "share_b"), ("share_b", "share_a")])
+def test_largest_piece_is_picked_in_either_order(order):
+    values = {"share_a": (1.0, 120.0, 60.0, 7, 12.0), "share_b": (1.0, 301.0, 200.0, 7, 12.0)}
+    runs = {("share", "ss", name): values[name] for name in order}
+    runs["share", "tt", "share_c"] = (1.0, 900.0, 800.0, 7, 12.0)
+    assert cost.largest_piece(runs) == (301.0, ("share", "ss", "share_b"))
+    with pytest.raises(CostError, match="no bench piece run at ff"):
+        cost.largest_piece(runs, "ff")
+
+
 # SIGNOFF CHECKS
 def test_checks_read_seconds(tmp_path):
     path = write(tmp_path / "report.json", json.dumps({"checks": {"spec": {"seconds": 12.0}, "drc": {"seconds": 3}}}))
@@ -98,7 +140,11 @@ def test_checks_missing_or_garbled_fail(tmp_path, text, message):
 # TABLE
 @pytest.mark.parametrize("seconds", [{"spec": 900.0, "arcs": 40.0}, {"arcs": 40.0, "spec": 900.0}])
 def test_table_lists_the_longest_check_first_and_the_cost_per_device_and_ns(seconds):
-    text = cost.table({("hvd_pch", "tt"): {"arc": 2.0, "leakage": 0.5}}, {("share", "tt"): (12.0, 6, 10.0)}, seconds)
+    runs = {("share", "ss", "share_a"): (12.0, 13.0, 14.0, 6, 10.0),
+            ("share", "ss", "whole"): (None, 13.0, 14.5, None, None)}
+    text = cost.table({("hvd_pch", "tt"): {"arc": 2.0, "leakage": 0.5}}, runs, seconds)
     assert "| hvd_pch | tt | 2.0 | 0.0 | 0.0 | 0.5 | 2.5 |" in text
-    assert "| share | tt | 12.0 | 6 | 10 | 200 |" in text
+    assert "| share | ss | share_a | 12.0 | 13.0 | 14.0 | 6 | 10 | 200 |" in text
+    assert "| share | ss | whole | | 13.0 | 14.5 | | | |" in text
+    assert "costliest piece at ss: share ss share_a, 13.0 process CPU s" in text
     assert text.index("| spec | 900 |") < text.index("| arcs | 40 |")

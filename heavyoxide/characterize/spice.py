@@ -130,9 +130,9 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text)
 
 
-def execute(command, folder, environment):
-    """(exit code, CPU seconds of the process) of a command run in folder, its output in deck.log."""
-    with open(Path(folder) / "deck.log", "w") as log:
+def execute(command, folder, environment, log="deck.log"):
+    """(exit code, CPU seconds of the process) of a command run in folder, its output in the log file there."""
+    with open(Path(folder) / log, "w") as log:
         process = subprocess.Popen(command, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     # reaped here for its usage, so Popen must not wait for it again

@@ -14,6 +14,7 @@ On a fresh machine with the kit under `$PDK_ROOT` and OpenROAD-flow-scripts unde
     make test       # the project's own tests
     make update     # copies the built LEF, Liberty, Verilog models and bench decks over the committed ones
     python3 -m heavyoxide.cost   # after make: CPU seconds of the characteriser, the bench runs and signoff's checks
+    python3 -m heavyoxide.benches classes --workers 6   # outside CI, after make lib: the class check of hvd_and8_nora at ss
 
 `make` needs Python with the packages of requirements.txt, Magic, Netgen, KLayout, ngspice, OpenROAD and Icarus Verilog.
 
@@ -25,12 +26,12 @@ The library is signed off by the command `signoff`, which this project needs but
 
 | folder | contents |
 |---|---|
-| heavyoxide/ | rule table, slice template, drawing library, LEF, Liberty and specify writers, one generator per cell, the characteriser (characterize/), the tap check of a placed block (taps.py), the check of diffusion islands and contact columns of the built cells (diffusion.py), the runner of a flow design's bench (demo.py), the writer and reader of the keeper and share decks (benches.py) and the cost table of a run (cost.py) |
+| heavyoxide/ | rule table, slice template, drawing library, LEF, Liberty and specify writers, one generator per cell, the characteriser (characterize/), the tap check of a placed block (taps.py), the check of diffusion islands and contact columns of the built cells (diffusion.py), the runner of a flow design's bench (demo.py), the writer, runner and reader of the keeper and share deck pieces and the class check of hvd_and8_nora's share pairs (benches.py) and the cost table of a run (cost.py) |
 | cells/ | hand-written CDL and Verilog model of each cell, the model's specify block written by heavyoxide/verilog.py |
 | lef/ | LEF of each cell and of hvSite, written by heavyoxide/lef.py |
 | lib/ | Liberty at tt, ss and ff, written by the characteriser |
 | flow/ | the OpenROAD-flow-scripts platform for hvSite (platform/), the routed block hv_demo with its bench (designs/) and run.sh, which runs the flow in a folder outside the repository |
-| benches/ | keeper and charge-sharing decks of the dynamic cells, written by heavyoxide/benches.py and run by signoff |
+| benches/ | keeper and charge-sharing deck pieces of the dynamic cells, written by heavyoxide/benches.py and run through its `run` command by signoff, and the drawn share pairs of hvd_and8_nora that the class check adds to the share list |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | tests/ | unit tests, test inputs written here (cases/), files taken from elsewhere (fixtures/) and planted faults (faults/) |
 | study/ | ngspice decks of the sizing studies, on the schematics and on the extracted cells, the runs of hvd_and8_nora kept out of CI (the full share pair list, the series node without its predischarge), and the cost studies of CI (the tile and macro stand-ins, the replay of the constraint searches, charge sharing against the operands' set-up) |

@@ -1,6 +1,6 @@
 # Keeper and charge-sharing benches
 
-Two ngspice decks hold the dynamic cells to the locked rows keeper_hold and charge_share. `heavyoxide/benches.py` writes them (`make benches`, committed as benches/keeper.sp and benches/share.sp). signoff runs them on the extracted cells at every corner, and after each run `python -m heavyoxide.benches post BENCH` reads the deck's output and prints the worst figures. Each deck places one instance of a dynamic cell per input vector, all side by side in one transient. Every output load is 2 fF, the smallest load of the Liberty tables, where a glitch is the sharpest.
+Two benches hold the dynamic cells to the locked rows keeper_hold and charge_share. `heavyoxide/benches.py` writes each as deck pieces (`make benches`, committed as benches/keeper_CELL_N.sp and benches/share_CELL_N.sp). At every corner signoff runs `python3 -m heavyoxide.benches run BENCH`, which runs every committed piece of the bench on signoff's extracted cells and models and prints the worst figures over all of them. Each piece places one instance of a dynamic cell per input vector, all side by side in one transient. Every output load is 2 fF, the smallest load of the Liberty tables, where a glitch is the sharpest.
 
 | cell | dynamic node behind each output |
 |---|---|
@@ -12,9 +12,17 @@ Two ngspice decks hold the dynamic cells to the locked rows keeper_hold and char
 
 Each node has a sense. The x nodes of the domino cells, and xa and xb of hvd_and8_nora, are precharged high and fail by falling. Y of hvd_and8_nora is predischarged low and fails by rising, so its hold, glitch and droop are measured upward from 0 V. xa and xb have no output inverter, because they are the outputs of their n-stages, and their own fall counts as the stage output's glitch in the out figures.
 
+## Deck pieces
+
+Each piece holds one cell, and a cell's list is cut into ranges of at most 4,000 transistors (PIECE_DEVICES). Every instance keeps its own number across the pieces of a bench, so each figure keeps one name, and each instance runs both of its cycles inside its piece, so a cut between instances loses no case. The keeper bench has one piece per cell. The share bench has one piece for each domino cell and nine for hvd_and8_nora, whose copies with and without keeper follow its pairs.
+
+The run command gives each piece a folder of its own under signoff's run folder, with a deck that includes signoff's header (models, corner, temperature, vdd) and its netlist of the extracted cells ahead of the piece. It runs the pieces side by side, on half of the machine's cores at a time, because signoff runs the three corners of a bench at once. A piece that exits with an error, or whose log shows a time step too small, an aborted simulation or a missing subcircuit, fails the whole run, and so does a run.log that lacks any printed figure. The command writes pieces.csv beside the pieces, with the CPU and wall seconds of each ngspice process and of the whole run, for the cost table of CI.
+
+Every piece sets `set num_threads=1` in its control section, and signoff/hvlib.toml sets the same line for signoff's own simulations through `[spice] init`. ngspice starts two OpenMP threads without it. signoff's own .spiceinit already begins with that line, and during the runs before this change every ngspice process of the keeper and share decks showed one thread in /proc, so those runs were single-threaded too. On the piece of hvd_carry at ss, run outside signoff with one and with two threads, all 356 printed figures were equal to every digit, and two threads took 54.7 CPU s in 36.8 s against 41.3 CPU s in 41.3 s.
+
 ## keeper (keeper_hold)
 
-The deck precharges for 1 us and then holds EVAL high for 1 ms, at 125 C on every corner, as the row asks. It has one instance for every legal input vector that leaves a node high, and one more per cell with every input low, which turns every pull-down device off (38 instances with hvd_and4_domino). The inputs are tied to the rails. Each held output is measured from 1 us after EVAL rises to the end.
+The deck precharges for 1 us and then holds EVAL high for 1 ms, at 125 C on every corner, as the row asks. It has one instance for every legal input vector that leaves a node high, and one more per cell with every input low, which turns every pull-down device off (69 instances in five pieces, one per cell). The inputs are tied to the rails. Each held output is measured from 1 us after EVAL rises to the end.
 
 | figure | meaning |
 |---|---|
@@ -23,7 +31,7 @@ The deck precharges for 1 us and then holds EVAL high for 1 ms, at 125 C on ever
 
 ## share (charge_share)
 
-Two cycles of 8 ns, EVAL high from 1 to 4 ns of each. A, A_N, B and B_N move at 6 ns, in precharge, 3 ns before EVAL rises again. The carry ins, and every input of hvd_and4_domino and hvd_and8_nora, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The deck runs every legal first vector before every legal second vector that holds a node high (482 instances up to hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate), and the stated list of hvd_and8_nora (961 instances, section hvd_and8_nora). The run ends with the second evaluate, at 12 ns, where the last measure is taken. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
+Two cycles of 8 ns, EVAL high from 1 to 4 ns of each. A, A_N, B and B_N move at 6 ns, in precharge, 3 ns before EVAL rises again. The carry ins, and every input of hvd_and4_domino and hvd_and8_nora, are driven like the output of a domino stage before them: they rise 0.5 ns after EVAL and fall 0.5 ns after it. The bench runs every legal first vector before every legal second vector that holds a node high (482 instances up to hvd_and4_domino, whose carry-like inputs A to D all arrive during evaluate), and the class list of hvd_and8_nora (1,085 instances, section hvd_and8_nora). The run ends with the second evaluate, at 12 ns, where the last measure is taken. The first cycle leaves stack nodes discharged. In the second cycle the carry in links them to a precharged node that has no path to ground. t, ra and rb of the carry and sum cells have no precharge device, and the carry-in devices are off through precharge, so what the first cycle left on them stays until the carry arrives.
 
 The time from the operands' move to EVAL rising matters. Their edges kick the discharged stack nodes below ground through the gate capacitance, and junction leakage pulls them back over ns. In the worst pair of hvd_carry at ss, rb sits at -0.24 V before B falls, -0.44 V just after, and -0.30 V 3 ns later when EVAL rises, or -0.33 V if it rises 1.5 ns after the move. x1 then shares its charge with a deeper well. With the operands moving 3 ns, 2 ns and 1.5 ns before EVAL, x1's worst glitch at ss is 9.16 %, 9.63 % and 10.09 % of VDD (study/share_setup.sh on the netlist extracted at 588c86d, with the 10 ns cycles of that commit but for the period and the operands' move), so the deck's 3 ns is an operand set-up that the macro's datasheet must state. That is on signoff/pending (heavyoxide:case:share_data_setup).
 
@@ -36,11 +44,25 @@ Until 588c86d the cycles were 10 ns long with EVAL high for 5 ns, and the run en
 
 ### hvd_and8_nora
 
-Its share vectors are a stated list and not every pair of its 256 input states, which would be 65,280 instances. Every first vector that completes the cell (all eight high) or leaves exactly one nibble complete runs before every second vector that completes exactly one nibble, from either side, and before the all-low vector: 31 by 31 pairs. The list holds the pair of finding 15 by name, a completed cycle and then V4 to V7 high with V0 to V3 low, where nibble B, whose pmos sits next to Y, completes while nibble A waits. Its keeper vectors are the all-low vector and every vector with exactly one nibble complete (31). The V inputs are driven as late inputs, like the carry ins.
+Every pair of its 256 input states would be 65,280 instances, so its share list is built from classes. Each n-stage stack runs from its node down to the foot, V0 at xa to V3 above MFOOTA, and V4 at xb to V7. What a pair does to xa depends mostly on how many devices of nibble A conduct from the foot upward in the first cycle (0 to 4, which sets how many of the stack nodes a4 to a1 are left discharged), how many conduct from xa downward in the second (0 to 3, which sets how many of them xa meets), and whether nibble B completes in each cycle, which decides whether the p-stage and Y move. That gives 80 classes for xa and, with the nibbles exchanged, 80 for xb. The classes of a node hold every pair whose second vector keeps it high, 61,440 pairs, and no second vector of a class completes the node's nibble.
 
-The full pair list is kept as a command that is not in CI. `bash study/and8_pairs.sh WORKERS` writes it as decks of 1,000 instances with `python -m heavyoxide.benches pairs`, runs them at tt on the netlist of `signoff extract` and prints the worst pair with `python -m heavyoxide.benches combine`.
+| part of the list | pairs |
+|---|---|
+| one listed pair per class: the class's devices conduct, the stack's other gates are low and the other nibble is all high or all low | 160, of which 156 differ (xa and xb share the four with an all-low second vector) |
+| the cases of Y: a first cycle of whole nibbles (both, A, B or neither), then a second that completes A, B or neither, among them the pair of finding 15 (a completed cycle, then V4 to V7 high with V0 to V3 low) | 12, all among the listed pairs |
+| the worst pair of each node in the full-list run of 9729224 at tt (table below) | 3 |
+| every drawn pair of the class check that beat its class's listed pair | 966 |
+| in all | 1,085 |
 
-We ran it once, with six workers on the netlist extracted from 9729224: 66 decks and 65,280 pairs in 122 minutes, 704 CPU minutes. The stated list does not hold the worst pair. Its first vectors all complete a nibble, and the worst pairs of xa and xb start from a cycle that completes neither.
+Its keeper vectors are the all-low vector and every vector with exactly one nibble complete (31). The V inputs are driven as late inputs, like the carry ins.
+
+The class check, `python3 -m heavyoxide.benches classes`, is run outside CI. It draws 25 pairs from every class, or the whole of a smaller class, from a generator seeded by seed 1 and the class's name, and runs them with the listed pairs at ss on the netlist of `signoff extract`, in pieces of 4,000 transistors. It prints, for each class, the listed pair's figure beside that of the worst drawn pair, and it writes every drawn pair that beats its class's listed pair, by any amount, to benches/hvd_and8_nora_drawn.txt, from which the share list takes them. The figure compared is the node's own droop, which is the out figure of xa and xb.
+
+We ran it once, on the netlist extracted from this change, whose cells are those of 9729224, with four workers beside other runs on an eight-core machine: 3,306 distinct pairs in 25 pieces of at most 52 CPU s, 1,081 CPU s in all and 4.6 minutes of wall time. In 122 of the 160 classes a drawn pair beat the listed pair, 966 drawn pairs in all. The largest excess is 0.674 points of VDD, in class xb up=0 down=2 with nibble A complete in both cycles (1.81 % listed, 2.48 % drawn). 13 classes were beaten by more than 0.1 points and 100 by more than 0.01. The 13 largest excesses are all in classes with no device conducting from the foot (up=0), where a drawn first vector with V1 and V2 (or V5 and V6) high joins stack nodes that the class counts as untouched. The largest figures of the run are 5.747 % of VDD for xa and 5.092 % for xb, against 5.733 % and 5.032 % for the listed pairs, far from charge_share's 10 %.
+
+The plan expected about 200 pairs from the classes. With its other gates low, the listed pair is rarely the worst of its class, so the list holds 1,085 pairs, more than the 961 of the stated list that it replaces. Its cost is in section Cost.
+
+The full pair list is kept as a command that is not in CI. `bash study/and8_pairs.sh WORKERS` writes it as decks of 1,000 instances with `python -m heavyoxide.benches pairs`, runs them at tt on the netlist of `signoff extract` and prints the worst pair with `python -m heavyoxide.benches combine`. We ran it once, with six workers on the netlist extracted from 9729224: 66 decks and 65,280 pairs in 122 minutes, 704 CPU minutes.
 
 | node | worst of the full list, % of VDD | its pair | worst of the stated list in the same run |
 |---|---|---|---|
@@ -48,7 +70,7 @@ We ran it once, with six workers on the netlist extracted from 9729224: 66 decks
 | xb | 4.747 | V1 to V4 low, the rest high, then V7 low, the rest high | 4.638 (V4, V5 low, the rest high, then V7 low, the rest high) |
 | Y | 0.877 | V0 to V3 and V7 low, the rest high, then V4 to V6 low, the rest high | 0.876 (V2, V3 low, the rest high, then V4 to V7 low, the rest high) |
 
-The stated list falls short by 0.02 points of VDD on the judged figure (xa) and by 0.11 points on xb. Both are second vectors in which one stack joins its discharged nodes to its precharged node while the other nibble completes, and the first cycle's other nibble moves the figure by these fractions of a point. How it reaches the node was not examined. The miss is on signoff/pending (heavyoxide:bench:and8_stated_list) with these figures, and the full list is not run at ss and ff.
+The stated list fell short by 0.02 points of VDD on the judged figure (xa) and by 0.11 points on xb, because its first vectors all completed a nibble. The three pairs of this table are now in the list by name. The full list is not run at ss and ff.
 
 ### Keeper ratio and slowdown
 
