@@ -87,14 +87,15 @@ STEP_PS = 50                 # against a 5 ps run of 40 instances no glitch move
 # 80 instances had taken 2.4 times as long as 40 over the same time points
 SOLVER = ["* SOLVER", ".option klu", ""]
 
-# CPU time of the run for the cost table of CI: "Total analysis time (seconds) = ..." in its output
+# Analysis time of the run for the cost table of CI: "Total analysis time (seconds) = ..." in its output.
+# This ngspice takes it from a wall clock, so it grows when the run shares its core.
 CPU = ["rusage time"]
 
 # Pieces run side by side, so each ngspice holds one thread; without this line it starts two
 THREADS = ["set num_threads=1"]
 
-# PIECES: one cell each, cut into vector ranges of at most this many transistors. The whole share deck
-# of 36393 transistors took 917 CPU s at ss, so a piece takes about 100 s there, a third of the 300 s cap.
+# PIECES: one cell each, cut into vector ranges of at most this many transistors. Such a piece of the share
+# bench takes 48 to 67 CPU s at every corner, a fifth of the 300 s that a bench run may take at ss.
 PIECE_DEVICES = 4000
 
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -754,8 +755,6 @@ def combine(name, size, texts):
 # RUNS: every piece in its own folder under the run's folder, with the run's models and extracted cells
 FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*fatal|unknown subckt|could not find",
                       re.IGNORECASE | re.MULTILINE)
-
-
 WHOLE = "whole"                 # the row of pieces.csv that sums the CPU of a run and gives its wall time
 
 
@@ -774,6 +773,13 @@ class PieceRun:
 
     def log(self):
         return (self.folder / "run.log").read_text(errors="replace")
+
+    def failure(self):
+        """Why the piece failed, or None."""
+        if self.returncode != 0:
+            return f"{self.name}: ngspice exited with {self.returncode}"
+        found = FAILURES.search(self.log())
+        return f"{self.name}: {found.group(0).strip()}" if found else None
 
 
 def run_piece(name, text, folder, header, netlist):
@@ -810,13 +816,7 @@ def run_pieces(decks, folder, header, netlist, workers):
     rows = [f"{run.name},{run.cpu:.2f},{run.wall:.2f}" for run in runs]
     rows.append(f"{WHOLE},{sum(run.cpu for run in runs):.2f},{time.monotonic() - start:.2f}")
     (Path(folder) / "pieces.csv").write_text("piece,cpu_s,wall_s\n" + "\n".join(rows) + "\n")
-    failed = []
-    for run in runs:
-        found = FAILURES.search(run.log())
-        if run.returncode != 0:
-            failed.append(f"{run.name}: ngspice exited with {run.returncode}")
-        elif found:
-            failed.append(f"{run.name}: {found.group(0).strip()}")
+    failed = [run.failure() for run in runs if run.failure()]
     if failed:
         raise BenchError("; ".join(failed))
     return runs

@@ -3,10 +3,11 @@ per corner with its cost per device and simulated ns, and the seconds of each ch
 
 Reads what the run left in build/: the characteriser's cost.csv, the piece runs of signoff's spec check
 with the CPU and wall seconds that the bench command wrote for them, and signoff's report.json. A
-piece's analysis figure is ngspice's "Total analysis time", printed by `rusage time` at the end of each
-deck: the CPU time of its operating point and transient, without the measures that follow. Its process
-figure is the user and system time of the whole ngspice process, summed over its threads. Every input
-must be there and parse; a missing or garbled one fails.
+piece's process figure is the user and system time of its whole ngspice process, summed over its threads,
+and gives its cost per device and simulated ns. Its analysis figure is ngspice's "Total analysis time",
+printed by `rusage time` at the end of each deck, for its operating point and transient. This ngspice
+takes that time from a wall clock, so it is no CPU figure where runs share the cores. Every input must be
+there and parse; a missing or garbled one fails.
 """
 import argparse
 import csv
@@ -63,7 +64,7 @@ def devices(cell, extracted):
 
 
 def deck_run(folder, extracted):
-    """(CPU seconds, devices, simulated ns) of one run of a bench deck in its folder."""
+    """(analysis seconds by ngspice's own timer, devices, simulated ns) of one run of a bench deck in its folder."""
     folder = Path(folder)
     deck, log = folder / "run.sp", folder / "run.log"
     for path in (deck, log):
@@ -99,7 +100,7 @@ def timings(path):
 
 
 def benches(spec, extracted):
-    """{(bench, run, piece): (analysis CPU s, process CPU s, wall s, devices, simulated ns)} of every piece
+    """{(bench, run, piece): (analysis s, process CPU s, wall s, devices, simulated ns)} of every piece
     run under spec, and the whole of each run under piece WHOLE with its process CPU and wall seconds."""
     spec = Path(spec)
     pieces = sorted(path.parent for path in spec.glob("*/*/*/run.sp"))
@@ -149,14 +150,14 @@ def table(characterised, runs, seconds):
     total = sum(sum(kinds.values()) for kinds in characterised.values())
     lines += ["| all | | " + " | ".join(f"{sum(k.get(kind, 0.0) for k in characterised.values()):.1f}" for kind in KINDS)
               + f" | {total:.1f} |", ""]
-    lines += ["| bench | run | piece | analysis CPU s | process CPU s | wall s | devices | simulated ns | "
+    lines += ["| bench | run | piece | analysis s, wall clock | process CPU s | wall s | devices | simulated ns | "
               "ms per device per ns |", "|---|---|---|---|---|---|---|---|---|"]
     for (bench, run, piece), (analysis, cpu, wall, count, ns) in runs.items():
         if piece == WHOLE:
             lines.append(f"| {bench} | {run} | {piece} | | {cpu:.1f} | {wall:.1f} | | | |")
         else:
             lines.append(f"| {bench} | {run} | {piece} | {analysis:.1f} | {cpu:.1f} | {wall:.1f} | {count} | {ns:g} | "
-                         f"{1000 * analysis / count / ns:.3g} |")
+                         f"{1000 * cpu / count / ns:.3g} |")
     cpu, (bench, run, piece) = largest_piece(runs)
     lines += ["", f"costliest piece at ss: {bench} {run} {piece}, {cpu:.1f} process CPU s (the plan's cap is 300)"]
     lines += ["", "| signoff check | seconds |", "|---|---|"]

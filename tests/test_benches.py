@@ -592,3 +592,14 @@ def test_a_piece_that_fails_fails_the_run(tmp_path, monkeypatch):
     broken = deck.replace(" hvd_pch\n", " nocell\n", 1)
     with pytest.raises(BenchError, match="share_broken"):
         benches.run_pieces([(name, deck), ("share_broken", broken)], tmp_path / "run", header, netlist, 2)
+
+
+@pytest.mark.parametrize("returncode, log, says", [
+    (0, "Total analysis time (seconds) = 1.0\n", None),
+    (1, "", "share_a: ngspice exited with 1"),
+    (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", "share_a: Timestep too small"),
+    (0, "tran simulation(s) aborted\n", "share_a: simulation(s) aborted"),
+])
+def test_a_piece_fails_on_its_exit_code_or_its_log(tmp_path, returncode, log, says):
+    (tmp_path / "run.log").write_text(log)
+    assert benches.PieceRun("share_a", tmp_path, returncode, 1.0, 1.0).failure() == says

@@ -144,7 +144,7 @@ def test_table_lists_the_longest_check_first_and_the_cost_per_device_and_ns(seco
             ("share", "ss", "whole"): (None, 13.0, 14.5, None, None)}
     text = cost.table({("hvd_pch", "tt"): {"arc": 2.0, "leakage": 0.5}}, runs, seconds)
     assert "| hvd_pch | tt | 2.0 | 0.0 | 0.0 | 0.5 | 2.5 |" in text
-    assert "| share | ss | share_a | 12.0 | 13.0 | 14.0 | 6 | 10 | 200 |" in text
+    assert "| share | ss | share_a | 12.0 | 13.0 | 14.0 | 6 | 10 | 217 |" in text
     assert "| share | ss | whole | | 13.0 | 14.5 | | | |" in text
     assert "costliest piece at ss: share ss share_a, 13.0 process CPU s" in text
     assert text.index("| spec | 900 |") < text.index("| arcs | 40 |")

@@ -85,29 +85,33 @@ All pairs are run because a shorter list missed cases. A first cycle without a c
 
 ## Results
 
-From the CI run of e527edc on two cores, on a clean clone (signoff run, spec check, the post step's output of each run), which gave the same figures as that of 9729224, whose decks ran on to 16 ns, to the last digit. A `signoff run --only spec` just before 0962f74, whose decks still ran on to 20 ns, had given them too. No simulation sets `rshunt` (Characterisation).
+Every figure before and after the benches were cut into pieces and hvd_and8_nora's list was built from classes. Before is a384687, whose keeper and share benches were one deck each, and after is this change. Both come from `signoff sim` of each bench at each corner, the six runs of each side at once on an eight-core machine, on the netlists of signoff's extraction, whose cells are those of 9729224. The before figures equal those of the CI run of e527edc to every printed digit. No simulation sets `rshunt` (Characterisation).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| keeper.out_max_pct (125 C) | 0.0072 | 0.0086 | 0.0079 |
-| keeper.node_droop_max_pct (125 C) | 0.0072 | 0.0086 | 0.0079 |
-| share.out_max_pct | 6.85 | 9.16 | 5.60 |
-| share.node_droop_max_pct | 41.7 | 43.2 | 39.2 |
-| share.keeper_ratio_max | 0.41 | 0.37 | 0.40 |
-| share.keeper_slowdown_max_pct | 10.5 | 8.9 | 12.6 |
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| keeper.out_max_pct (125 C) | 0.00721 | 0.01355 | 0.00857 | 0.00563 | 0.00786 | 0.00503 |
+| keeper.node_droop_max_pct (125 C) | 0.00721 | 0.01355 | 0.00857 | 0.01080 | 0.00786 | 0.00983 |
+| share.out_max_pct | 6.852 | 6.903 | 9.158 | 9.158 | 5.596 | 5.596 |
+| share.node_droop_max_pct | 41.70 | 41.61 | 43.17 | 43.17 | 39.20 | 39.20 |
+| share.keeper_ratio_max | 0.413 | 0.447 | 0.369 | 0.437 | 0.402 | 0.381 |
+| share.keeper_slowdown_max_pct | 10.48 | 9.54 | 8.93 | 9.33 | 12.55 | 13.33 |
 
-The keeper rows are now set by hvd_and8_nora, whose xb and Y move by at most 0.009 % of VDD through the 1 ms, against 0.002 % for the domino cells. The share rows are still set by hvd_carry, as below. The largest slowdown at tt and ss is xb of hvd_and8_nora (10.5 % and 8.9 %), and at ff C0O of hvd_carry (12.6 %).
+The pairs and vectors of the domino cells did not change, but their figures moved, because ngspice picks the time points of a transient for the whole deck and a piece holds fewer instances. Matched by their vectors, the domino cells' glitches moved by at most 0.057, 0.038 and 0.083 points of VDD at tt, ss and ff, and their node droops by at most 0.39 points. charge_share's figure at tt, x1 of hvd_carry, rose from 6.852 % to 6.903 %. The keeper figures lie at about 0.01 % of VDD, a few tenths of a mV, and moved by up to 0.0096 points. The keeper ratio moved by up to 0.20 and the slowdown by up to 2.7 points, as heavyoxide:figure:keeper_ratio_step already noted for a change of time step. These moves are on signoff/pending as heavyoxide:figure:share_time_points. Both judged rows keep their margin, 0.84 points at ss for charge_share.
 
-| hvd_and8_nora | tt | ss | ff |
-|---|---|---|---|
-| largest fall of xa, % of VDD | 5.37 | 5.71 | 4.63 |
-| largest fall of xb | 4.63 | 4.78 | 3.74 |
-| largest rise of Y | 0.88 | 0.53 | 0.94 |
-| rise of Y, pair of finding 15 | 0.30 | 0.42 | 0.23 |
-| keeper ratio of xa, xb, Y | 0.19, 0.30, 0.37 | 0.28, 0.17, 0.37 | 0.27, 0.33, 0.40 |
-| keeper slowdown of xa, xb, Y, % | 9.6, 10.5, 6.7 | 8.6, 8.9, 5.8 | 12.4, 12.0, 7.4 |
+keeper_hold is set by hvd_and8_nora, whose xa and xb fall by at most 0.014 % of VDD through the 1 ms, while the domino cells' outputs stay lower. The largest node droop at ss and ff is x of hvd_and4_domino, 0.011 % and 0.010 %. charge_share is set by x1 of hvd_carry at every corner. The largest keeper ratio is that of hvd_carry's propagate paths (C0O at tt and ss, C1O at ff), and the largest slowdown that of xa or xb of hvd_and8_nora at every corner.
 
-xa's worst is V0 low with the rest high, then V0 to V2 high with V3 low while nibble B completes. The first cycle leaves the three stack nodes under V1 to V3 discharged, and V0 joins them to xa in the second. Y's worst at ss is V1 and V3 low with the rest high, then nibble A complete and nibble B all low. MPA opens, m rises from its predischarge to VDD, and Y follows it through the capacitance of the closed MPB.
+| hvd_and8_nora | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| largest fall of xa, % of VDD | 5.37 | 5.39 | 5.71 | 5.75 | 4.63 | 4.68 |
+| largest fall of xb | 4.63 | 4.77 | 4.78 | 5.09 | 3.74 | 4.08 |
+| largest rise of Y | 0.88 | 0.88 | 0.53 | 0.54 | 0.94 | 1.00 |
+| rise of Y, pair of finding 15 | 0.30 | 0.30 | 0.42 | 0.42 | 0.23 | 0.23 |
+| keeper ratio of xa, xb, Y | 0.19, 0.30, 0.37 | 0.39, 0.24, 0.35 | 0.28, 0.17, 0.37 | 0.22, 0.21, 0.37 | 0.27, 0.33, 0.40 | 0.36, 0.32, 0.36 |
+| keeper slowdown of xa, xb, Y, % | 9.6, 10.5, 6.7 | 9.5, 7.8, 7.1 | 8.6, 8.9, 5.8 | 8.8, 9.3, 5.8 | 12.4, 12.0, 7.4 | 13.3, 9.5, 6.9 |
+
+The class list raised the largest falls of xa and xb at every corner, by up to 0.34 points of VDD (xb at ff), because it holds pairs that the stated list lacked. At tt xa's worst is now the worst pair of the full list, at 5.385 %, the figure of the full-list run. At ss and ff xa's worst is a drawn pair with nibble B complete in the second cycle only, of class xa up=3 down=3 at ss and up=2 down=3 at ff. xb's worst is a drawn pair at every corner, of class xb up=1 down=3 with nibble A complete in the second cycle at tt, and up=3 down=3 with nibble A complete in neither at ss and ff.
+
+In the stated list, xa's worst was V0 low with the rest high, then V0 to V2 high with V3 low while nibble B completes. The first cycle leaves the three stack nodes under V1 to V3 discharged, and V0 joins them to xa in the second. Y's worst at ss is V1 and V3 low with the rest high, then nibble A complete and nibble B all low. MPA opens, m rises from its predischarge to VDD, and Y follows it through the capacitance of the closed MPB.
 
 The keeper holds every node with a wide margin. Through 1 ms at 125 C no held node falls by more than 0.14 mV. Charge sharing is the tighter row, with 0.84 points left at ss. The worst case at every corner is x1 of hvd_carry: A=0 and B=1 in the first cycle discharge t and rb through MPAN, MB and the foot. A=0 and B=0 with the carry in on C1I in the second cycle then join x1 to both of them, with no path to ground. x1 falls by 43 % of VDD, and the keeper restores it before C1O rises past 9.2 %. The mirror case on x0 (A=1, B=0, then A=1, B=1 with C0I) comes second, at 8.7 % at ss. hvd_sum's worst is 4.2 % at ss, hvd_pch's 0.3 % and hvd_and4_domino's 0.29 %, where x falls by at most 4.4 %. Its stack nodes are bare diffusion between gates. In the keeper bench, hvd_and4_domino's held output stays under 0.0015 % of VDD.
 
@@ -150,9 +154,9 @@ The rise of Y and its keeper's cost are measured upward, and the second slowdown
 
 | fault | entry | result |
 |---|---|---|
-| keeper of hvd_pch removed from layout and schematic alike (keeper_removed.patch) | spec:keeper_hold | caught at ff: Y reaches 33 % of VDD and x droops by 55 %. At tt and ss x droops by 30 % and 7 % and Y stays under 1.2 %. lvs passes, as meant. With the shunt, Y reached 66 % at ff. |
+| keeper of hvd_pch removed from layout and schematic alike (keeper_removed.patch) | spec:keeper_hold | caught at ff: Y reaches 31 % of VDD in the CI run of 8e22d8d (33 % as one deck) and x droops by 55 %. At tt and ss x droops by 30 % and 7 % and Y stays under 1.2 %. lvs passes, as meant. With the shunt, Y reached 66 % at ff. |
 | keeper gate contact of hvd_pch removed (keeper_contact.patch) | lvs:hvd_pch | caught |
-| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. Every run gives no value. In the runs of 1080458 the net names of a cell that fails lvs were lost, so the bench's probe of x named a net that no longer existed, and ngspice found no operating point for the floating keeper gate but its transient started with the gate at 2.6 V at ss, 2.9 V at tt and 3.2 V at ff. In the run of 9729224 the transient did not start at all (Transient op failed, timestep too small). |
+| the same | spec:keeper_hold (keeper_contact_hold) | missed, on signoff/pending. Every run gives no value. In the runs of 1080458 the net names of a cell that fails lvs were lost, so the bench's probe of x named a net that no longer existed, and ngspice found no operating point for the floating keeper gate but its transient started with the gate at 2.6 V at ss, 2.9 V at tt and 3.2 V at ff. In the run of 9729224 the transient did not start at all (Transient op failed, timestep too small). In the CI run of 8e22d8d, with hvd_pch in a piece of its own, the transient ran and held Y under 0.005 % of VDD at every corner, and the probe of x gave no value, so the bench command exited with 1. |
 
 With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % of VDD through the 1 ms at 125 C at every corner, so the keeper, barely on, still holds x and the row would pass even with its probes. With the shunt, the gate rested at 0 V and the keeper was fully on. Where the floating gate settles is ngspice's choice, not the circuit's, so the entry stays a listed miss and lvs is the check that catches the fault.
 
@@ -160,13 +164,13 @@ With the probes of x left out, the faulted hvd_pch alone holds Y under 0.005 % o
 
 Every deck saves only the voltages that it measures. Without that, ngspice kept every node of the 1,541 share instances, about 3 GB, and its measures slowed with the number of stored vectors: on the share deck of hvd_and8_nora from the schematic at tt, 17 minutes of transient were followed by about 50 minutes of measures. On 100 of its instances the save cut the run from 88 s to 50 s with the same figures. Every computed figure also has a name of its own per instance. The decks had reused one name for every instance, so a failed measure left the previous instance's figure in place for the post step to read (design review, row 48).
 
-The share deck now holds 1,541 instances, 1,027 of them hvd_and8_nora's. In a `signoff run --only spec` on four cores just before 0962f74, each corner's share run took about 20 minutes, and the three ran side by side. In the two-core CI run of 9729224 the spec check took 2,392 s. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
+The share bench now holds 1,665 instances in 13 pieces, 1,151 of them hvd_and8_nora's in nine pieces, and the keeper bench 69 in five. Before the cut, the share deck held 1,541 instances in one ngspice run per corner. The CPU and wall time of every run before and after, and of each piece in CI, are in Results, section Keeper and share runs. No piece came near the cap of 300 CPU s at ss. A share piece of 4,000 transistors took 48 to 67 CPU s at every corner, so the cap holds with a margin of four to five. The share bench takes 21 to 25 % less CPU than the one deck, although it holds 124 more instances, and each corner's run takes a third of the wall time, because its pieces share the cores. A deck of 100 pairs of hvd_and8_nora took 67 s at tt on one core, so the 65,280 pairs of the full list take about 12 CPU hours, which is why it is not in CI.
 
 Before hvd_and8_nora the share deck held 482 instances (240 of them hvd_and4_domino's). On one otherwise idle core, `signoff sim` of that deck at ss took 346 s, and the keeper deck takes about 25 s per corner. The three corners of each run side by side. Both decks use KLU. On 80 share instances it gave the same figures as Sparse 1.3 in 31 s against 37 s. With Sparse 1.3, 80 instances had taken 2.4 times as long as 40, over the same time points.
 
 ### Tile and macro benches
 
-The tile and macro benches are not written yet. Their cost was measured on a stand-in, the dynamic path of 8 and 32 bits from the netlists of `signoff extract` at 588c86d (study/chain_cost.py and study/chain_cost.sh): hvd_carry, hvd_sum and hvd_cvalid per bit, two hvd_pch for the carry in, one hvd_and8_nora per byte and, at 32 bits, one hvd_and4_domino. EVAL comes from a source with EVAL high for 60 % of the period. The operands are random (seed 1) and move in precharge. Each run checks that completion rises in every evaluate. Each ran as one ngspice thread with KLU and a 50 ps maximum step, six side by side on an eight-core machine.
+The tile and macro benches are not written yet. They are to run as pieces in the same way, each cut only after a completed cycle, with a withdrawn cycle kept with the one after it and an unscored warm-up cycle at the start of each piece (design review, row 53). Their cost was measured on a stand-in, the dynamic path of 8 and 32 bits from the netlists of `signoff extract` at 588c86d (study/chain_cost.py and study/chain_cost.sh): hvd_carry, hvd_sum and hvd_cvalid per bit, two hvd_pch for the carry in, one hvd_and8_nora per byte and, at 32 bits, one hvd_and4_domino. EVAL comes from a source with EVAL high for 60 % of the period. The operands are random (seed 1) and move in precharge. Each run checks that completion rises in every evaluate. Each ran as one ngspice thread with KLU and a 50 ps maximum step, six side by side on an eight-core machine.
 
 | run | devices | simulated ns | CPU s | ms per device per ns |
 |---|---|---|---|---|

@@ -1,14 +1,14 @@
 # Results
 
-These are the results of the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine. It gives the figures, the step times and the cost table of CI. No simulation sets `rshunt` (Characterisation). This landing changes no cell. Its Liberty files are those of 9729224 to the last digit, and every figure of signoff below is the same as in the run of 9729224. The share deck's shorter cycles left its judged figures unchanged (Keeper and charge-sharing benches, section share). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
+This landing cuts the keeper and share benches into pieces that run side by side and builds the share list of hvd_and8_nora from classes (Keeper and charge-sharing benches). Its CI run, of 8e22d8d on a clean clone with an empty HOME and all eight cores of the machine, gives the sections Sign-off and Keeper and share runs and the first column of CI wall time. No cell, Liberty table or judged limit changed. The rest of this note is from the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, which gave the figures, the step times and the cost table of CI at that landing. No simulation sets `rshunt` (Characterisation). The Liberty files of e527edc are those of 9729224 to the last digit. The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
 
 ## Sign-off
 
-The verdict line of `signoff run signoff/hvlib.toml` was:
+The verdict line of `signoff run signoff/hvlib.toml` in the CI run of 8e22d8d was:
 
-    SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
+    SIGNOFF OPEN hvlib (not signed off): 1 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: lock, goals
 
-lock and rebuilt passed. Every other check is open only for what is not built yet, each with its row in signoff/pending. routed passed for every drawn row cell and is open for the six row cells not drawn yet. spec passed keeper_hold and charge_share. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults).
+lock was not applicable in that run because its clone had no shared/ beside it. `signoff lock` in the working tree, with shared/ beside it, gave LOCK PASS, and the run of e527edc had passed lock too. rebuilt passed, with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value. In this run the piece of hvd_pch ran its transient alone under that fault, with Y under 0.005 % of VDD, but its probe of x named a net that the failed match had left unnamed (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which this landing does not change.
 
 | cell | drc | lvs | pex | lef | original | logic (tt, ss, ff) | liberty | arcs |
 |---|---|---|---|---|---|---|---|---|
@@ -143,20 +143,22 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-The run of e527edc on two cores, against the two-core run of 9729224. Each make target prints its start time, so the steps of make are read from the log.
+The run of 8e22d8d on eight cores, and the earlier runs. Each make target prints its start time, so the steps of make are read from the log.
 
-| step | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
-|---|---|---|---|---|
-| install (pip) | 3 | 4 | 3 | 3 |
-| test (`make test`) | 33 | 60 | 34 | 32 |
-| make: GDS, LEF and diffusion check | 2 | | 2 | 1 |
-| make: characterisation | 1,542 | 1,614 | 427 | 386 |
-| make: Verilog and bench decks | 1 | | 1 | 0 |
-| make: flow of hv_demo, tap check and bench | 130 | about 124 | 110 | 97 |
-| make: `signoff run` | 2,563 | about 2,842 | 1,428 | 1,667 |
-| make, whole | 4,238 | 4,590 | 1,968 | 2,151 |
-| cost table | 1 | | 0 | 0 |
-| whole of .ci/run | 4,275 | 4,654 | 2,005 | 2,186 |
+| step | 8e22d8d, eight cores (s) | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
+|---|---|---|---|---|---|
+| install (pip) | 2 | 3 | 4 | 3 | 3 |
+| test (`make test`) | 40 | 33 | 60 | 34 | 32 |
+| make: GDS, LEF and diffusion check | 2 | 2 | | 2 | 1 |
+| make: characterisation | 370 | 1,542 | 1,614 | 427 | 386 |
+| make: Verilog and bench decks | 1 | 1 | | 1 | 0 |
+| make: flow of hv_demo, tap check and bench | 97 | 130 | about 124 | 110 | 97 |
+| make: `signoff run` | 469 | 2,563 | about 2,842 | 1,428 | 1,667 |
+| make, whole | 939 | 4,238 | 4,590 | 1,968 | 2,151 |
+| cost table | 0 | 1 | | 0 | 0 |
+| whole of .ci/run | 982 | 4,275 | 4,654 | 2,005 | 2,186 |
+
+In the run of 8e22d8d the spec check took 292 s, against 1,182 s and 1,351 s in the eight-core runs of f2d22e6 and 58b909a, and `signoff run` took 469 s. The share bench's pieces share the cores, where each corner's deck had been one ngspice process of about 900 CPU s. signoff's longest checks are now spec (292 s), logic (225 s), arcs (188 s) and faults (174 s). The two-core time of this change was not measured. It is for the CI-budget work order that follows.
 
 f2d22e6 and 58b909a differ from e527edc only in documents, study scripts and the cost table's bench column, and their runs on all eight cores of the machine were green with the same verdict. On eight cores the spec check took 1,182 s and 1,351 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s. The two eight-core runs of the same code differ by 9 %.
 
@@ -219,6 +221,34 @@ From the same run, as `python3 -m heavyoxide.cost` printed it at the end of CI, 
 | goals | 0 |
 
 The characteriser spent 2,992 CPU s in 1,542 s on two workers. hvd_and8_nora's delay tables are the largest part (769 s), and the constraint searches of hvd_carry and hvd_sum the next (1,105 s). The same characterisation at 588c86d, with two workers beside six other runs, took 2,775 CPU s, so these figures move by several % from run to run. The keeper deck holds 1,400 devices for 1 ms and the share deck 36,393 for 12 ns. The share deck's cost per device and ns is in line with the tile and macro stand-ins (Keeper and charge-sharing benches, section Tile and macro benches), the keeper deck's is a thousand times lower because nothing moves for most of its 1 ms.
+
+## Keeper and share runs
+
+Each keeper and share run at each corner, before and after the cut into pieces. Before is a384687, with one deck per bench, and after is 8e22d8d. Both columns of the first table come from `signoff sim` of each bench at each corner, with the six runs of a side at once on eight cores and nothing else running. Their CPU is the user and system time of the whole run, signoff and the bench command included, summed over threads, and it includes about 80 s of signoff's own work on the 20,147 lines of each share deck before. Every ngspice process of both sides ran one thread.
+
+| run | before: CPU s | before: wall s | after: CPU s | after: wall s | after: largest piece, CPU s |
+|---|---|---|---|---|---|
+| keeper tt | 56.3 | 56.5 | 52.8 | 66.7 | 28.7 (hvd_and8_nora) |
+| keeper ss | 59.7 | 60.0 | 57.9 | 78.4 | 34.8 (hvd_and8_nora) |
+| keeper ff | 60.5 | 60.7 | 49.4 | 64.3 | 27.4 (hvd_and8_nora) |
+| share tt | 796.4 | 796.6 | 596.3 | 257.9 | 60.1 (hvd_and8_nora_7) |
+| share ss | 758.1 | 759.3 | 599.9 | 254.0 | 59.1 (hvd_and8_nora_5) |
+| share ff | 814.3 | 814.7 | 632.0 | 266.9 | 66.6 (hvd_and8_nora_7) |
+
+In the CI run of 8e22d8d the cost step printed every piece. The whole rows give the CPU of the ngspice processes, summed over their threads, and the wall time of each bench run, beside the rest of the spec check and the faults check:
+
+| run | CPU s | wall s | largest piece, CPU s |
+|---|---|---|---|
+| keeper tt | 43.5 | 52.2 | 27.1 |
+| keeper ss | 52.9 | 71.8 | 34.1 |
+| keeper ff | 45.9 | 56.1 | 25.8 |
+| share tt | 547.3 | 279.9 | 56.4 |
+| share ss | 532.3 | 261.4 | 55.5 |
+| share ff | 569.5 | 273.9 | 65.8 |
+
+The costliest piece at ss took 55.5 CPU s, against the plan's cap of 300. The wall time of a piece was 1.2 to 2.6 times its CPU, because each of the six runs ran four pieces at a time on the eight cores.
+
+The cost table's analysis figure is ngspice's "Total analysis time", and this ngspice takes it from a wall clock. study/analysis_timer.py runs the share piece of hvd_sum at ss twice on one core at once and once alone on another. The two that shared a core took 19.8 CPU s each in 39.7 s and reported 33.6 s of analysis, the one alone 20.5 CPU s in 20.5 s and 16.5 s of analysis. The cost table headed that column "analysis CPU s" until this landing. In the two-core run of e527edc three share decks shared two cores, so its bench figures below (517.5 to 621.3 s) are wall times of the analysis and overstate its CPU. The cost table now heads the column as a wall clock, and takes the cost per device and ns from the process CPU.
 
 ## Changes tried
 
