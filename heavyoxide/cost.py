@@ -113,8 +113,8 @@ def benches(spec, extracted):
         if names != set(times) - {WHOLE}:
             raise CostError(f"{run / 'pieces.csv'} does not list the pieces run in {run}")
         for name in sorted(names):
-            cpu, count, ns = deck_run(run / name, extracted)
-            found[run.parent.name, run.name, name] = (cpu, *times[name], count, ns)
+            analysis, count, ns = deck_run(run / name, extracted)
+            found[run.parent.name, run.name, name] = (analysis, *times[name], count, ns)
         found[run.parent.name, run.name, WHOLE] = (None, *times[WHOLE], None, None)
     return found
 
