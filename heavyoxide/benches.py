@@ -648,11 +648,10 @@ def outputs(text, bench):
     return found["out"], found["droop"]
 
 
-def effects(text, bench, required=True):
-    """({tag: keeper ratio}, {tag: slowdown}) of one share run; a piece without keeper copies may print none."""
+def effects(text, bench):
+    """({tag: keeper ratio}, {tag: slowdown}) of one share run; a piece without keeper copies prints none."""
     values = VALUE.findall(text)
-    printed = any(name == "evaluations" or name.startswith(("ratio_", "slowdown_", "probe_")) for name, _ in values)
-    if not required and not printed:
+    if not any(name == "evaluations" or name.startswith(("ratio_", "slowdown_", "probe_")) for name, _ in values):
         return {}, {}
     expected = count(values, "evaluations", bench)
     found = {"ratio": numbers(values, "ratio_", bench), "slowdown": numbers(values, "slowdown_", bench)}
@@ -681,7 +680,7 @@ def largest(table, what, bench):
     return table[tag], tag
 
 
-def worst_of(texts, bench):
+def worst(texts, bench):
     """(out_max_pct, node_droop_max_pct, worst output's tag) over the runs of a bench's pieces."""
     runs = [outputs(text, bench) for text in texts]
     out, tag = largest(merged([out for out, _ in runs], bench), "out", bench)
@@ -689,30 +688,22 @@ def worst_of(texts, bench):
     return out, droop, tag
 
 
-def worst(text, bench):
-    return worst_of([text], bench)
-
-
-def keeper_effect_of(texts, bench):
+def keeper_effect(texts, bench):
     """(largest keeper ratio, its tag, largest slowdown in %, its tag) over the runs of the share pieces."""
-    runs = [effects(text, bench, required=len(texts) == 1) for text in texts]
+    runs = [effects(text, bench) for text in texts]
     ratio, ratio_tag = largest(merged([ratios for ratios, _ in runs], bench), "ratio", bench)
     slowdown, slowdown_tag = largest(merged([slowdowns for _, slowdowns in runs], bench), "slowdown", bench)
     return ratio, ratio_tag, slowdown, slowdown_tag
-
-
-def keeper_effect(text, bench):
-    return keeper_effect_of([text], bench)
 
 
 def report(bench, texts):
     """What the bench prints: its worst figures over the runs of its pieces."""
     if not texts:
         raise BenchError(f"{bench}: no run")
-    out, droop, tag = worst_of(texts, bench)
+    out, droop, tag = worst(texts, bench)
     lines = f"worst output: {tag}\nout_max_pct = {out:.6g}\nnode_droop_max_pct = {droop:.6g}\n"
     if bench == "share":
-        ratio, ratio_tag, slowdown, slowdown_tag = keeper_effect_of(texts, bench)
+        ratio, ratio_tag, slowdown, slowdown_tag = keeper_effect(texts, bench)
         lines += (f"largest keeper ratio: {ratio_tag}\nkeeper_ratio_max = {ratio:.6g}\n"
                   f"largest keeper slowdown: {slowdown_tag}\nkeeper_slowdown_max_pct = {slowdown:.6g}\n")
     return lines

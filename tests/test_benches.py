@@ -297,7 +297,7 @@ def test_combine_refuses_missing_or_foreign_results(texts, says):
 def test_worst_is_picked_in_either_order(order):
     values = {"a": 3.0, "b": 7.5}
     text = run_text("glitch", {tag: values[tag] for tag in order})
-    out, droop, tag = worst(text, "share")
+    out, droop, tag = worst([text], "share")
     assert (out, droop, tag) == (7.5, 3.75, "b")
 
 
@@ -317,7 +317,7 @@ def test_just_past_the_limit_is_printed_past_it(tmp_path):
 ])
 def test_missing_or_garbled_output_fails(text, says):
     with pytest.raises(BenchError, match=says):
-        worst(text, "keeper")
+        worst([text], "keeper")
 
 
 def test_post_without_run_log_fails(tmp_path, monkeypatch):
@@ -418,7 +418,7 @@ def effect_text(ratios, slowdowns, count=None):
 def test_keeper_effect_picks_the_largest_in_either_order(order):
     ratios, slowdowns = {"a": 0.42, "b": 0.1}, {"a": 4.0, "b": 9.8}
     text = effect_text({t: ratios[t] for t in order}, {t: slowdowns[t] for t in order})
-    assert benches.keeper_effect(text, "share") == (0.42, "a", 9.8, "b")
+    assert benches.keeper_effect([text], "share") == (0.42, "a", 9.8, "b")
 
 
 @pytest.mark.parametrize("text, says", [
@@ -429,7 +429,7 @@ def test_keeper_effect_picks_the_largest_in_either_order(order):
 ])
 def test_keeper_effect_refuses_missing_or_garbled_output(text, says):
     with pytest.raises(BenchError, match=says):
-        benches.keeper_effect(text, "share")
+        benches.keeper_effect([text], "share")
 
 
 def test_share_post_prints_the_keeper_figures(tmp_path):
