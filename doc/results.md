@@ -1,14 +1,14 @@
 # Results
 
-This landing cuts the keeper and share benches into pieces that run side by side and builds the share list of hvd_and8_nora from classes (Keeper and charge-sharing benches). Its CI run, of 8e22d8d on a clean clone with an empty HOME and all eight cores of the machine, gives the sections Sign-off and Keeper and share runs and the first column of CI wall time. No cell, Liberty table or judged limit changed. The rest of this note is from the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, which gave the figures, the step times and the cost table of CI at that landing. No simulation sets `rshunt` (Characterisation). The Liberty files of e527edc are those of 9729224 to the last digit. The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
+This landing cuts the keeper and share benches into pieces that run side by side and builds the share list of hvd_and8_nora from classes (Keeper and charge-sharing benches). Its CI runs, of 8e22d8d and 3ba5a59 on clean clones with an empty HOME and all eight cores of the machine, give the sections Sign-off and Keeper and share runs and the first two columns of CI wall time. No cell, Liberty table or judged limit changed. The rest of this note is from the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, which gave the figures, the step times and the cost table of CI at that landing. No simulation sets `rshunt` (Characterisation). The Liberty files of e527edc are those of 9729224 to the last digit. The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
 
 ## Sign-off
 
-The verdict line of `signoff run signoff/hvlib.toml` in the CI run of 8e22d8d was:
+The verdict line of `signoff run signoff/hvlib.toml` in the CI run of 3ba5a59, the last commit of this landing that changes code, on a clean clone with shared/ beside it, was:
 
-    SIGNOFF OPEN hvlib (not signed off): 1 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: lock, goals
+    SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
 
-lock was not applicable in that run because its clone had no shared/ beside it. `signoff lock` in the working tree, with shared/ beside it, gave LOCK PASS, and the run of e527edc had passed lock too. rebuilt passed, with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value. In this run the piece of hvd_pch ran its transient alone under that fault, with Y under 0.005 % of VDD, but its probe of x named a net that the failed match had left unnamed (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which this landing does not change.
+lock passed. The run of 8e22d8d, whose clone had no shared/ beside it, found lock not applicable and gave the same verdict and figures otherwise. 3ba5a59 differs from 8e22d8d in documents, tests, the cost table's analysis column and cost per device, and the code that judges and combines the pieces, which works as before. rebuilt passed, with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value. In this run the piece of hvd_pch ran its transient alone under that fault, with Y under 0.005 % of VDD, but its probe of x named a net that the failed match had left unnamed (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which this landing does not change.
 
 | cell | drc | lvs | pex | lef | original | logic (tt, ss, ff) | liberty | arcs |
 |---|---|---|---|---|---|---|---|---|
@@ -143,22 +143,22 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-The run of 8e22d8d on eight cores, and the earlier runs. Each make target prints its start time, so the steps of make are read from the log.
+The runs of 8e22d8d and 3ba5a59 on eight cores, and the earlier runs. Each make target prints its start time, so the steps of make are read from the log.
 
-| step | 8e22d8d, eight cores (s) | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
-|---|---|---|---|---|---|
-| install (pip) | 2 | 3 | 4 | 3 | 3 |
-| test (`make test`) | 40 | 33 | 60 | 34 | 32 |
-| make: GDS, LEF and diffusion check | 2 | 2 | | 2 | 1 |
-| make: characterisation | 370 | 1,542 | 1,614 | 427 | 386 |
-| make: Verilog and bench decks | 1 | 1 | | 1 | 0 |
-| make: flow of hv_demo, tap check and bench | 97 | 130 | about 124 | 110 | 97 |
-| make: `signoff run` | 469 | 2,563 | about 2,842 | 1,428 | 1,667 |
-| make, whole | 939 | 4,238 | 4,590 | 1,968 | 2,151 |
-| cost table | 0 | 1 | | 0 | 0 |
-| whole of .ci/run | 982 | 4,275 | 4,654 | 2,005 | 2,186 |
+| step | 3ba5a59, eight cores (s) | 8e22d8d, eight cores (s) | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
+|---|---|---|---|---|---|---|
+| install (pip) | 3 | 2 | 3 | 4 | 3 | 3 |
+| test (`make test`) | 34 | 40 | 33 | 60 | 34 | 32 |
+| make: GDS, LEF and diffusion check | 2 | 2 | 2 | | 2 | 1 |
+| make: characterisation | 324 | 370 | 1,542 | 1,614 | 427 | 386 |
+| make: Verilog and bench decks | 1 | 1 | 1 | | 1 | 0 |
+| make: flow of hv_demo, tap check and bench | 82 | 97 | 130 | about 124 | 110 | 97 |
+| make: `signoff run` | 462 | 469 | 2,563 | about 2,842 | 1,428 | 1,667 |
+| make, whole | 871 | 939 | 4,238 | 4,590 | 1,968 | 2,151 |
+| cost table | 1 | 0 | 1 | | 0 | 0 |
+| whole of .ci/run | 909 | 982 | 4,275 | 4,654 | 2,005 | 2,186 |
 
-In the run of 8e22d8d the spec check took 292 s, against 1,182 s and 1,351 s in the eight-core runs of f2d22e6 and 58b909a, and `signoff run` took 469 s. The share bench's pieces share the cores, where each corner's deck had been one ngspice process of about 900 CPU s. signoff's longest checks are now spec (292 s), logic (225 s), arcs (188 s) and faults (174 s). The two-core time of this change was not measured. It is for the CI-budget work order that follows.
+In the runs of 8e22d8d and 3ba5a59 the spec check took 292 s and 285 s, against 1,182 s and 1,351 s in the eight-core runs of f2d22e6 and 58b909a. The share bench's pieces share the cores, where each corner's deck had been one ngspice process of about 900 CPU s. signoff's longest checks are now spec (292 s), logic (225 s), arcs (188 s) and faults (174 s). The two-core time of this change was not measured. It is for the CI-budget work order that follows.
 
 f2d22e6 and 58b909a differ from e527edc only in documents, study scripts and the cost table's bench column, and their runs on all eight cores of the machine were green with the same verdict. On eight cores the spec check took 1,182 s and 1,351 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s. The two eight-core runs of the same code differ by 9 %.
 
@@ -246,7 +246,7 @@ In the CI run of 8e22d8d the cost step printed every piece. The whole rows give 
 | share ss | 532.3 | 261.4 | 55.5 |
 | share ff | 569.5 | 273.9 | 65.8 |
 
-The costliest piece at ss took 55.5 CPU s, against the plan's cap of 300. The wall time of a piece was 1.2 to 2.6 times its CPU, because each of the six runs ran four pieces at a time on the eight cores.
+The costliest piece at ss took 55.5 CPU s, against the plan's cap of 300. In the run of 3ba5a59 the share runs took 510 to 548 CPU s in 250 to 267 s, and the costliest piece at ss 51.5 CPU s. The wall time of a piece was 1.2 to 2.6 times its CPU, because each of the six runs ran four pieces at a time on the eight cores.
 
 The cost table's analysis figure is ngspice's "Total analysis time", and this ngspice takes it from a wall clock. study/analysis_timer.py runs the share piece of hvd_sum at ss twice on one core at once and once alone on another. The two that shared a core took 19.8 CPU s each in 39.7 s and reported 33.6 s of analysis, the one alone 20.5 CPU s in 20.5 s and 16.5 s of analysis. The cost table headed that column "analysis CPU s" until this landing. In the two-core run of e527edc three share decks shared two cores, so its bench figures below (517.5 to 621.3 s) are wall times of the analysis and overstate its CPU. The cost table now heads the column as a wall clock, and takes the cost per device and ns from the process CPU.
 
