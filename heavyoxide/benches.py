@@ -21,7 +21,7 @@ from pathlib import Path
 from . import build
 from .characterize.__main__ import CharacterizeError, corners
 from .characterize.cells import CELLS, NORA, evaluate, ports
-from .characterize.spice import execute, spiceinit
+from .characterize.spice import FAILURES, execute, spiceinit
 from .rules import KIT
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -744,8 +744,6 @@ def combine(name, size, texts):
 
 
 # RUNS: every piece in its own folder under the run's folder, with the run's models and extracted cells
-FAILURES = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*fatal|unknown subckt|could not find",
-                      re.IGNORECASE | re.MULTILINE)
 WHOLE = "whole"                 # the row of pieces.csv that sums the CPU of a run and gives its wall time
 
 

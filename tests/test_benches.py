@@ -599,6 +599,7 @@ def test_a_piece_that_fails_fails_the_run(tmp_path, monkeypatch):
     (1, "", "share_a: ngspice exited with 1"),
     (0, "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", "share_a: Timestep too small"),
     (0, "tran simulation(s) aborted\n", "share_a: simulation(s) aborted"),
+    (0, "Error: measure  low0_y  min(TRIG) : no such vector as 'v(x0.x)'\n", "share_a: Error"),
 ])
 def test_a_piece_fails_on_its_exit_code_or_its_log(tmp_path, returncode, log, says):
     (tmp_path / "run.log").write_text(log)

@@ -16,7 +16,7 @@ Each node has a sense. The x nodes of the domino cells, and xa and xb of hvd_and
 
 Each piece holds one cell, and a cell's list is cut into ranges of at most 4,000 transistors (PIECE_DEVICES). Every instance keeps its own number across the pieces of a bench, so each figure keeps one name, and each instance runs both of its cycles inside its piece, so a cut between instances loses no case. The keeper bench has one piece per cell. The share bench has one piece for each domino cell and nine for hvd_and8_nora, whose copies with and without keeper follow its pairs.
 
-The run command gives each piece a folder of its own under signoff's run folder, with a deck that includes signoff's header (models, corner, temperature, vdd) and its netlist of the extracted cells ahead of the piece. It runs the pieces side by side, on half of the machine's cores at a time, because signoff runs the three corners of a bench at once. A piece that exits with an error, or whose log shows a time step too small, an aborted simulation or a missing subcircuit, fails the whole run, and so does a run.log that lacks any printed figure. The command writes pieces.csv beside the pieces, with the CPU and wall seconds of each ngspice process and of the whole run, for the cost table of CI.
+The run command gives each piece a folder of its own under signoff's run folder, with a deck that includes signoff's header (models, corner, temperature, vdd) and its netlist of the extracted cells ahead of the piece. It runs the pieces side by side, on half of the machine's cores at a time, because signoff runs the three corners of a bench at once. A piece that exits with an error, or whose log shows one of the failures that the characteriser's runs are checked for (an error line, a time step too small, an aborted simulation, a missing vector, device or subcircuit), fails the whole run, and so does a run.log that lacks any printed figure. The command writes pieces.csv beside the pieces, with the CPU and wall seconds of each ngspice process and of the whole run, for the cost table of CI.
 
 Every piece sets `set num_threads=1` in its control section, and signoff/hvlib.toml sets the same line for signoff's own simulations through `[spice] init`. ngspice starts two OpenMP threads without it. signoff's own .spiceinit already begins with that line, and during the runs before this change every ngspice process of the keeper and share decks showed one thread in /proc, so those runs were single-threaded too. On the piece of hvd_carry at ss, run outside signoff with one and with two threads, all 356 printed figures were equal to every digit, and two threads took 54.7 CPU s in 36.8 s against 41.3 CPU s in 41.3 s.
 
