@@ -1,8 +1,26 @@
 PYTHON ?= python3
 DESIGN ?= hv_demo
-.PHONY: all views gds lef diffusion lib verilog benches flow update test signoff clean
+.PHONY: all install views gds lef diffusion lib verilog benches flow update test signoff clean
 
-all: views diffusion lib verilog benches flow signoff
+all: install views diffusion lib verilog benches flow signoff
+
+# SET-UP: the Python packages of requirements.txt, and the Debian packages of the tools that the build and
+# the tests call (tool:package), each only where its tool is missing; Icarus Verilog runs the routed
+# block's bench and the model tests, patch applies the planted faults of the tests
+APT_TOOLS ?= iverilog:iverilog vvp:iverilog patch:patch
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+install:
+	@echo "== make $@ starts at $$(date +%T)"
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@missing=""; \
+	for pair in $(APT_TOOLS); do \
+	  command -v $${pair%%:*} >/dev/null || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "== apt-get install$$missing"; \
+	  $(SUDO) apt-get update -qq && $(SUDO) apt-get install -y -qq $$(echo $$missing | tr ' ' '\n' | sort -u) || exit 1; \
+	fi
 
 views: gds lef
 
@@ -48,7 +66,7 @@ update: views lib verilog benches
 	rm -f benches/*.sp
 	cp build/benches/*.sp benches/
 
-test:
+test: install
 	$(PYTHON) -m pytest -q tests
 
 signoff: views lib verilog benches flow

@@ -1,6 +1,6 @@
 # Tiles and macro
 
-The tiles and the 32-bit macros are not built yet. This note holds the rules that they must meet beyond the architecture's plan, so that the tiler, the benches and the datasheet start from them. Each rule has a row in signoff/pending until its bench checks it.
+The tiles and the 32-bit macro are not built yet. adder32_static is not built (architecture, Tiles and macro), so the static comparison is that of the tiles. This note holds the rules that they must meet beyond the architecture's plan, so that the tiler, the benches and the datasheet start from them. Each rule has a row in signoff/pending until its bench checks it.
 
 ## Halo
 
@@ -27,8 +27,8 @@ The adder32 bench checks every S bit from ACK rising up to REQ falling, not only
 
 S and CO leave the macro straight from the output inverters of hvd_sum and hvd_carry, and completion does not observe them. The datasheet will state a maximum load on S and CO, and sum_margin is measured at every corner with every S and CO at that load and ACK unloaded. The load is set once the bench has measured the slack from the last carry to ACK.
 
-## adder32_static and tile8_static
+## tile8_static
 
-DONE must fall only when every VO line is low. An AND of the VO lines falls with the first of them and rises again too early when the next operands leave the upper bits propagating on stale valid bits. The static blocks therefore collect VO in both directions, as the dynamic macro collects C_valid: an AND tree for DONE rising and an OR tree for all VO low, joined by an hvd_celem_a.
+DONE must fall only when every VO line is low. An AND of the VO lines falls with the first of them and rises again too early when the next operands leave the upper bits propagating on stale valid bits. tile8_static therefore collects VO in both directions, as the dynamic macro collects C_valid: an AND tree for DONE rising and an OR tree for all VO low, joined by an hvd_celem_a.
 
-Both static blocks are benched with an environment that answers at once, including the pair A = 0xFFFFFFFF, B = 0 followed by A = 0xFFFF8000, B = 0x00008000.
+tile8_static is benched with an environment that answers at once, including the pair A = 0xFF, B = 0 followed by A = 0xF8, B = 0x08, whose bits 4 to 7 propagate in both cycles.
