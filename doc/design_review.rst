@@ -73,8 +73,8 @@ These cases were found by reading the plan and the specification. The blocks the
    * - 9
      - DONE of the static blocks is an AND of the VO lines and falls with the first of them. After A = 0xFFFFFFFF and B = 0, the upper VO lines are still high when START rises for A = 0xFFFF8000 and B = 0x00008000, so DONE rises after about 1 ns while the carry from bit 15 needs about 4 ns, and S[31:16] is wrong.
      - serious
-     - An OR tree over every VO line and an hvd_celem_a, as in the dynamic macro, so that DONE falls only when every VO is low. Both static blocks are benched with immediate handshakes and this operand pair.
-     - Pending: tile8_static, adder32_static, a spec row for adder32_static and the bench.
+     - An OR tree over every VO line and an hvd_celem_a, as in the dynamic macro, so that DONE falls only when every VO is low. adder32_static is no longer built (architecture, Tiles and macro), so tile8_static is benched with immediate handshakes and the 8-bit pair A = 0xFF, B = 0 followed by A = 0xF8, B = 0x08 (Tiles and macro, section tile8_static).
+     - Pending: tile8_static and its bench, spec tile8_static_errors; heavyoxide:case:static_done.
    * - 10
      - S leaves the macro straight from the output inverter of hvd_sum and completion does not observe it. The slack from the last carry to ACK is about 1.2 ns, which about 300 fF on S uses up at 4 to 5 ps/fF. A bench with light loads passes sum_margin while a long result bus fails it.
      - serious
@@ -460,3 +460,28 @@ The plan's budget review replaced hvd_and8_nora's stated share list with one pai
      - minor
      - None in this work order. Every pair that beat its class stays in the list, as row 52 requires, so the list holds 1,085 pairs, and the share bench's cost is measured with them (Keeper and charge-sharing benches, section Cost). The largest figure of any drawn pair, 5.75 % of VDD, is far from charge_share's 10 %.
      - The class check run at ss and charge_share at every corner. The CI budget carries the measured cost: heavyoxide:budget:ci.
+
+CI on eight and two cores
+-------------------------
+
+The plan's budget review found that two cores cannot hold the whole library within the specification's 60 minutes, and that the rule for the benches' time step compared figures that cannot move. Findings 20 and 21 of the shared design review are rows 56 and 57.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - A two-core machine cannot land the whole library. About 14,500 CPU s with about 350 s of serial steps is about 125 minutes on two cores, past the specification's 60 minutes and past the 120 minutes at which the CI runner stops a run, so signoff's report is never written. The characterisation of the 15 cells and signoff's checks of them alone take about 100 minutes of two cores.
+     - serious
+     - None that keeps the specification's checks. The project needs eight-core machines and targets 45 minutes there. The two-core time is measured at each budget review and stays a listed miss with its figure. Every change that cuts CPU without dropping coverage is taken: the share classes and deck pieces, and no adder32_static.
+     - The CI runs of the CI-budget work order on eight and on two cores and the projection for the revised plan (Results, sections CI wall time and CI budget). Pending: heavyoxide:budget:ci, with both measured times and the projection.
+   * - 57
+     - The rule for the benches' time step compared figures that cannot move. tile8.errors and tile8.timeouts stay 0 at a 100 ps step, so the rule accepts any step, and that step then sets sum_margin and precharge_margin against their 100 ps limits; 1 % of a 5 ns cycle is 50 ps.
+     - serious
+     - The step is the largest at which the worst and best cycle, sum_margin, precharge_margin and t_withdraw stay within 5 ps, and the tt energy within 1 % of a deck at 5 ps, at ss and at ff.
+     - Pending: the step study of the tile bench, heavyoxide:check:bench_step, which the tile8 bench's work order runs before the step is set.

@@ -6,17 +6,18 @@ The cells are generated with klayout.db from one rule table, which reads every r
 
 ## Use
 
-On a fresh machine with the kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`:
+On a fresh machine with the kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys and `signoff` on the path:
 
-    make            # builds every cell from source into build/, characterises it, routes hv_demo and ends with signoff run signoff/hvlib.toml
+    make            # installs what it uses, builds every cell from source into build/, characterises it, routes hv_demo and ends with signoff run signoff/hvlib.toml
+    make test       # installs what it uses and runs the project's own tests
+    make install    # what both run first: the packages of requirements.txt, and Icarus Verilog and patch from apt where missing
     make diffusion  # every diffusion island of the built cells holds a gate or a contact, every contact column is whole
     make flow       # the routed block alone (after the cells and Liberty): build/flow/hv_demo/
-    make test       # the project's own tests
     make update     # copies the built LEF, Liberty, Verilog models and bench decks over the committed ones
     python3 -m heavyoxide.cost   # after make: CPU seconds of the characteriser, the bench runs and signoff's checks
     python3 -m heavyoxide.benches classes --workers 6   # outside CI, after make lib: the class check of hvd_and8_nora at ss
 
-`make` needs Python with the packages of requirements.txt, Magic, Netgen, KLayout, ngspice, OpenROAD and Icarus Verilog.
+CI (.ci/run) installs make where it is missing, runs `make test` and `make`, then the cost table, and prints signoff/pending. apt-get runs as root, or through sudo for another user.
 
 ## Sign-off
 
