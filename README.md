@@ -35,5 +35,5 @@ The library is signed off by the command `signoff`, which this project needs but
 | benches/ | keeper and charge-sharing deck pieces of the dynamic cells, written by heavyoxide/benches.py and run through its `run` command by signoff, and the drawn share pairs of hvd_and8_nora that the class check adds to the share list |
 | signoff/ | signoff configuration, locked limits and the list of open items |
 | tests/ | unit tests, test inputs written here (cases/), files taken from elsewhere (fixtures/) and planted faults (faults/) |
-| study/ | ngspice decks of the sizing studies, on the schematics and on the extracted cells, the runs of hvd_and8_nora kept out of CI (the full share pair list, the series node without its predischarge), and the cost studies of CI (the tile and macro stand-ins, the replay of the constraint searches, charge sharing against the operands' set-up, ngspice's analysis timer against the CPU of its process) |
+| study/ | ngspice decks of the sizing studies, on the schematics and on the extracted cells, the runs of hvd_and8_nora kept out of CI (the full share pair list, the series node without its predischarge), and the cost studies of CI (the tile and macro stand-ins, the replay of the constraint searches, charge sharing against the operands' set-up, ngspice's analysis timer against the CPU of its process, the CI projection of the whole library) |
 | doc/ | template, cells, characterisation, benches, tiles, routed block, results and design review |

@@ -1,14 +1,14 @@
 # Results
 
-This landing cuts the keeper and share benches into pieces that run side by side and builds the share list of hvd_and8_nora from classes (Keeper and charge-sharing benches). Its CI runs, of 8e22d8d and 3ba5a59 on clean clones with an empty HOME and all eight cores of the machine, give the sections Sign-off and Keeper and share runs and the first two columns of CI wall time. No cell, Liberty table or judged limit changed. The rest of this note is from the CI run of commit e527edc on a clean clone with an empty HOME, restricted with taskset to two cores of an eight-core machine, which gave the figures, the step times and the cost table of CI at that landing. No simulation sets `rshunt` (Characterisation). The Liberty files of e527edc are those of 9729224 to the last digit. The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record. The cost of CI, the changes tried to cut it and the projection for the whole library are in the last three sections.
+This landing measures CI on eight and on two cores and projects it over the whole library of the revised plan, without adder32_static (sections CI wall time, CI cost and CI budget). Its CI runs, of 59c678d on all eight cores of the machine and of 723db73 restricted with taskset to two of them, both on clean clones with an empty HOME and shared/ beside them, give those sections and the section Sign-off. No cell, Liberty table, bench deck or judged limit changed, and both runs gave the same verdict and the same figures to the last digit. The keeper and share runs before and after their cut into pieces are from 8e22d8d and a384687. The rest of this note is from the CI run of commit e527edc on two cores, which gave the figures of the cells at that landing; the Liberty files of e527edc are those of 9729224 to the last digit. No simulation sets `rshunt` (Characterisation). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record.
 
 ## Sign-off
 
-The verdict line of `signoff run signoff/hvlib.toml` in the CI run of 3ba5a59, the last commit of this landing that changes code, on a clean clone with shared/ beside it, was:
+The verdict line of `signoff run signoff/hvlib.toml` in the CI runs of 59c678d and 723db73, on clean clones with shared/ beside them, was:
 
     SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
 
-lock passed. The run of 8e22d8d, whose clone had no shared/ beside it, found lock not applicable and gave the same verdict and figures otherwise. 3ba5a59 differs from 8e22d8d in documents, tests, the cost table's analysis column and cost per device, and the code that judges and combines the pieces, which works as before. rebuilt passed, with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value. In this run the piece of hvd_pch ran its transient alone under that fault, with Y under 0.005 % of VDD, but its probe of x named a net that the failed match had left unnamed (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which this landing does not change.
+lock passed, and rebuilt passed with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. adder32_static has left the library's cells, so no check lists it. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner, with charge_share at 9.158 % of VDD and keeper_hold at 0.0135 %. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which no later landing changed.
 
 | cell | drc | lvs | pex | lef | original | logic (tt, ss, ff) | liberty | arcs |
 |---|---|---|---|---|---|---|---|---|
@@ -143,84 +143,75 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-The runs of 8e22d8d and 3ba5a59 on eight cores, and the earlier runs. Each make target prints its start time, so the steps of make are read from the log.
+.ci/run on clean clones with an empty HOME and shared/ beside them: 59c678d on all eight cores of the machine, and 723db73 restricted with taskset to two of them, with nothing else running. 723db73 differs from 59c678d in documents and in the CPU seconds that .ci/run now prints after each step, so both build and judge the same library. Each make target prints its start time, so the steps of make are read from the log. The earlier columns are kept for comparison.
 
-| step | 3ba5a59, eight cores (s) | 8e22d8d, eight cores (s) | e527edc, two cores (s) | 9729224, two cores (s) | f2d22e6, eight cores (s) | 58b909a, eight cores (s) |
-|---|---|---|---|---|---|---|
-| install (pip) | 3 | 2 | 3 | 4 | 3 | 3 |
-| test (`make test`) | 34 | 40 | 33 | 60 | 34 | 32 |
-| make: GDS, LEF and diffusion check | 2 | 2 | 2 | | 2 | 1 |
-| make: characterisation | 324 | 370 | 1,542 | 1,614 | 427 | 386 |
-| make: Verilog and bench decks | 1 | 1 | 1 | | 1 | 0 |
-| make: flow of hv_demo, tap check and bench | 82 | 97 | 130 | about 124 | 110 | 97 |
-| make: `signoff run` | 462 | 469 | 2,563 | about 2,842 | 1,428 | 1,667 |
-| make, whole | 871 | 939 | 4,238 | 4,590 | 1,968 | 2,151 |
-| cost table | 1 | 0 | 1 | | 0 | 0 |
-| whole of .ci/run | 909 | 982 | 4,275 | 4,654 | 2,005 | 2,186 |
+| step | 59c678d, eight cores (s) | 723db73, two cores (s) | 3ba5a59, eight cores (s) | e527edc, two cores (s) |
+|---|---|---|---|---|
+| test (`make test`, with its install) | 43 | 38 | 34 | 33 |
+| make: install | 3 | 2 | 3 (pip step of .ci/run) | 3 (pip step of .ci/run) |
+| make: GDS, LEF and diffusion check | 5 | 2 | 2 | 2 |
+| make: characterisation | 345 | 1,397 | 324 | 1,542 |
+| make: Verilog and bench decks | 1 | 1 | 1 | 1 |
+| make: flow of hv_demo, tap check and bench | 89 | 114 | 82 | 130 |
+| make: `signoff run` | 477 | 1,566 | 462 | 2,563 |
+| make, whole | 917 | 3,082 | 871 | 4,238 |
+| cost table | 1 | 1 | 1 | 1 |
+| whole of .ci/run | 961 | 3,121 | 909 | 4,275 |
+| CPU of the whole run, user and system | 5,648 | 5,819 | | |
 
-In the runs of 8e22d8d and 3ba5a59 the spec check took 292 s and 285 s, against 1,182 s and 1,351 s in the eight-core runs of f2d22e6 and 58b909a. The share bench's pieces share the cores, where each corner's deck had been one ngspice process of about 900 CPU s. signoff's longest checks are now spec (292 s), logic (225 s), arcs (188 s) and faults (174 s). The two-core time of this change was not measured. It is for the CI-budget work order that follows.
+Two cores took 52.0 minutes for the nine drawn cells, within the 60 minutes, where e527edc took 71.3 and a384687 64. The difference is the share bench: its pieces hold 1,085 pairs of hvd_and8_nora from classes instead of the stated list, and no run of it holds a core for 950 CPU s. The two-core run printed 48 CPU s for `make test` and 5,770 for make. Its characterisation kept 1.95 cores busy and `signoff run` about 1.8 to 1.9, on the check CPU of the table below.
 
-f2d22e6 and 58b909a differ from e527edc only in documents, study scripts and the cost table's bench column, and their runs on all eight cores of the machine were green with the same verdict. On eight cores the spec check took 1,182 s and 1,351 s and set the length of `signoff run`, because each corner's share deck is one ngspice process of about 900 CPU s. The two eight-core runs of the same code differ by 9 %.
-
-Two cores took 71.3 minutes for the nine drawn cells, past the 60 minutes that CI may take. Nothing in this landing changes a cell or a Liberty table, so of the 6.3 minutes against 9729224 the share deck's shorter cycles account for about 1.3 (160 CPU s on two cores), and the rest is the spread of run times on this machine: the logic check took 508 s against 1,296 s with the same cells and Liberty. The overrun is on signoff/pending as heavyoxide:budget:ci, with the projection below.
+On eight cores the run took 16.0 minutes. Characterisation kept 7.5 cores busy, and `signoff run` about 6.2. The spec check took 305 s of the step's 477, and 283 s alone.
 
 ## CI cost
 
-From the same run, as `python3 -m heavyoxide.cost` printed it at the end of CI, with the bench table as the cost step prints it now, which heads its CPU column and gives the cost per device and ns to three digits. CI printed 0.000 for the keeper's. The characteriser's figures are the CPU seconds of each ngspice process, user and system. A bench run's figure is ngspice's own "Total analysis time", the CPU time of its operating point and transient, printed by `rusage time` at the end of each deck. It leaves out the measures that follow the transient and the reading of the deck. The share deck of e527edc at tt, run again on one core with and without its measures, took 888 and 712 CPU s in all against 605 and 603 s of analysis time, so its measures cost 176 s and the reading about 110 s, and a share run's whole CPU time is about 1.47 times its figure here. The devices are the transistors of the extracted cells, without their parasitic capacitors. signoff's figure for a check is the wall time that it took beside the others on the two cores: the checks' times add up to 4,741 s in a step of 2,563 s.
+The cost tables of both runs, as `python3 -m heavyoxide.cost` printed them at the end of CI. The characteriser's figures are the CPU seconds of its ngspice processes, user and system, summed over the three corners.
 
-| cell | corner | delay tables | constraint searches | capacitance | leakage | total |
-|---|---|---|---|---|---|---|
-| hvd_pch | tt | 10.8 | 14.7 | 1.5 | 0.2 | 27.2 |
-| hvd_carry | tt | 105.7 | 192.9 | 31.0 | 0.6 | 330.3 |
-| hvd_sum | tt | 49.4 | 168.2 | 21.2 | 0.5 | 239.4 |
-| hvd_and4_domino | tt | 30.0 | 0.0 | 12.6 | 0.4 | 42.9 |
-| hvd_and8_nora | tt | 227.0 | 0.0 | 57.6 | 0.7 | 285.3 |
-| hvd_cvalid | tt | 7.6 | 0.0 | 1.0 | 0.1 | 8.8 |
-| hvd_celem_a | tt | 9.5 | 0.0 | 1.4 | 0.2 | 11.1 |
-| hvd_pch | ss | 7.7 | 10.3 | 0.9 | 0.2 | 19.1 |
-| hvd_carry | ss | 75.7 | 174.2 | 31.0 | 0.6 | 281.5 |
-| hvd_sum | ss | 49.4 | 138.7 | 15.3 | 0.4 | 203.7 |
-| hvd_and4_domino | ss | 28.0 | 0.0 | 12.1 | 0.2 | 40.3 |
-| hvd_and8_nora | ss | 253.6 | 0.0 | 81.3 | 1.1 | 336.0 |
-| hvd_cvalid | ss | 7.4 | 0.0 | 0.9 | 0.1 | 8.5 |
-| hvd_celem_a | ss | 11.6 | 0.0 | 1.5 | 0.2 | 13.3 |
-| hvd_pch | ff | 12.2 | 17.2 | 1.6 | 0.2 | 31.2 |
-| hvd_carry | ff | 127.6 | 254.2 | 28.5 | 0.5 | 410.7 |
-| hvd_sum | ff | 44.2 | 177.0 | 21.2 | 0.5 | 242.9 |
-| hvd_and4_domino | ff | 39.8 | 0.0 | 15.3 | 0.4 | 55.5 |
-| hvd_and8_nora | ff | 288.8 | 0.0 | 86.4 | 1.1 | 376.3 |
-| hvd_cvalid | ff | 9.6 | 0.0 | 1.1 | 0.2 | 10.9 |
-| hvd_celem_a | ff | 15.2 | 0.0 | 1.7 | 0.2 | 17.1 |
-| all | | 1410.7 | 1147.5 | 425.2 | 8.8 | 2992.1 |
+| cell | 59c678d, eight cores: CPU s | 723db73, two cores: CPU s |
+|---|---|---|
+| hvd_pch | 75.4 | 79.3 |
+| hvd_carry | 914.1 | 967.7 |
+| hvd_sum | 616.3 | 623.4 |
+| hvd_and4_domino | 125.0 | 128.2 |
+| hvd_and8_nora | 811.1 | 851.1 |
+| hvd_cvalid | 22.2 | 29.8 |
+| hvd_celem_a | 33.2 | 43.4 |
+| all | 2,597.4 | 2,723.1 |
 
-| bench | run | analysis CPU s | devices | simulated ns | ms per device per ns |
-|---|---|---|---|---|---|
-| keeper | ff_temp_125 | 80.8 | 1400 | 1.001e+06 | 5.77e-05 |
-| keeper | ss_temp_125 | 65.5 | 1400 | 1.001e+06 | 4.67e-05 |
-| keeper | tt_temp_125 | 73.7 | 1400 | 1.001e+06 | 5.26e-05 |
-| share | ff | 621.3 | 36393 | 12 | 1.42 |
-| share | ss | 517.5 | 36393 | 12 | 1.19 |
-| share | tt | 543.9 | 36393 | 12 | 1.25 |
+Of the 2,723 CPU s on two cores, delay tables took 1,232, constraint searches 1,086, capacitance 397 and leakage 8. The same characteriser took 2,992 CPU s in the two-core run of e527edc, so these figures move by several % from run to run.
 
-| signoff check | seconds |
-|---|---|
-| spec | 2285 |
-| arcs | 1302 |
-| logic | 508 |
-| faults | 276 |
-| abutment | 140 |
-| routed | 110 |
-| drc | 70 |
-| lvs | 16 |
-| pex | 16 |
-| liberty | 14 |
-| rebuilt | 2 |
-| original | 1 |
-| lef | 1 |
-| lock | 0 |
-| goals | 0 |
+The keeper and share runs, each the whole run of a bench at one corner: the CPU of its ngspice processes, summed over their threads, and its wall time. The bench command runs half the cores' worth of pieces at a time, one on two cores.
 
-The characteriser spent 2,992 CPU s in 1,542 s on two workers. hvd_and8_nora's delay tables are the largest part (769 s), and the constraint searches of hvd_carry and hvd_sum the next (1,105 s). The same characterisation at 588c86d, with two workers beside six other runs, took 2,775 CPU s, so these figures move by several % from run to run. The keeper deck holds 1,400 devices for 1 ms and the share deck 36,393 for 12 ns. The share deck's cost per device and ns is in line with the tile and macro stand-ins (Keeper and charge-sharing benches, section Tile and macro benches), the keeper deck's is a thousand times lower because nothing moves for most of its 1 ms.
+| run | eight cores: CPU s | eight cores: wall s | two cores: CPU s | two cores: wall s |
+|---|---|---|---|---|
+| keeper tt | 47.5 | 58.3 | 58.7 | 59.0 |
+| keeper ss | 50.3 | 57.5 | 71.0 | 71.5 |
+| keeper ff | 42.0 | 42.7 | 50.0 | 50.1 |
+| share tt | 566.4 | 266.1 | 603.1 | 604.4 |
+| share ss | 580.3 | 251.0 | 603.9 | 605.1 |
+| share ff | 607.9 | 269.9 | 574.6 | 575.7 |
+
+The costliest piece at ss took 62.7 CPU s on eight cores (share_hvd_and8_nora_7) and 67.7 on two (share_hvd_and8_nora_3), against the plan's cap of 300. The share pieces cost 1.1 to 1.5 ms per device and simulated ns of process CPU, the keeper pieces about 0.03 ms, as nothing moves for most of their 1 ms.
+
+signoff's figure for a check is the wall time it took beside the others. To give each check's CPU, every check was run again alone with `signoff run --only CHECK` on the build of the eight-core run, on all eight cores, under bash's `time`. The faults check alone first runs the clean spec, logic and lvs checks that its entries fail, so its own figure is its run less those three.
+
+| signoff check | in CI, eight cores: s | in CI, two cores: s | alone, eight cores: s | alone, eight cores: CPU s |
+|---|---|---|---|---|
+| spec | 305 | 1,338 | 283 | 2,078 |
+| faults | 171 | 226 | 795 with the clean checks | about 303 of its own |
+| logic | 180 | 1,012 | 75 | 236 |
+| arcs | 190 | 1,095 | 31 | 187 |
+| abutment | 119 | 145 | 27 | 51 |
+| drc | 15 | 131 | 17 | 37 |
+| routed | 15 | 199 | 12 | 27 |
+| lvs | 2 | 9 | 3 | 9 |
+| pex | 2 | 9 | 2 | 8 |
+| liberty | 2 | 7 | 3 | 4 |
+| rebuilt | 3 | 3 | 1 | 2 |
+| lef | 1 | 1 | 1 | 2 |
+| original | 1 | 0 | 1 | 2 |
+
+The checks of `signoff run` take about 2,950 CPU s in all, of which spec takes 70 %: the share bench 1,750 to 1,780 CPU s over three corners and the keeper bench 140 to 180. Its logic deck of hvd_and8_nora at ss, run again alone on one core, took 58.1 CPU s for 29 devices over 1,990 ns, 1.01 ms per device and ns, which the projection below takes for the logic of the blocks.
 
 ## Keeper and share runs
 
@@ -266,37 +257,51 @@ Each candidate of the work order was measured before it was kept. CPU seconds va
 
 ## CI budget
 
-The whole library of the plan against the run of e527edc: 15 leaf cells, tile8_dyn and tile8_static with their benches, adder32_dyn and adder32_static, the adder32 bench with its swept withdrawal and the macro table, both C0 fault entries, the kit's KLayout LVS deck on every leaf cell and tile8_dyn, and the klayout-pex vectors at tt and ss. The macro table comes from the adder32 bench's own decks, with constant and idle segments appended (shared design review, finding 16). Each line gives CPU seconds and names the measured figure that it scales.
+The whole library of the revised plan (architecture, Budgets, CI) against the runs of this work order: 15 leaf cells, tile8_dyn and tile8_static with their benches, adder32_dyn and the adder32 bench with the macro table's segments, both C0 fault entries, the kit's KLayout LVS deck on every leaf cell and tile8_dyn, and the klayout-pex vectors at tt and ss. adder32_static is not built. The macro's and the tiles' energy segments run at tt only, with the operand rails driven through buffers there, and from sources at ss and ff. Every bench run stays under 300 CPU s at ss, and each piece after the first of a bench repeats the start and one warm-up cycle (shared design review, finding 23). study/ci_projection.py holds the figures and prints the table and the times below.
 
 Measured figures used throughout:
 
-- 1.1 ms per device per simulated ns, the upper end of the 8 and 32-bit stand-ins of the tile and macro (0.85 to 1.09 ms, Keeper and charge-sharing benches, section Tile and macro benches).
-- 4.8 ms per device for reading a deck and its operating point: 176 CPU s for the 36,393 devices of the share deck of e527edc at tt, with the transient replaced by `op` (of which about 110 s read and expand the netlist).
-- Cycles from completion times of the stand-ins plus a return path read from Liberty at 25 fF (hvd_celem_a twice, the EVAL driver, the carry precharge, hvd_cvalid falling and the BUSY tree: 2.6 ns at tt for a tile and 2.9 ns for the macro, 1.45 times that at ss and 0.7 times at ff). A tile cycle is then 3.6, 5.3 and 2.5 ns with random operands and 4.7, 7.0 and 3.3 ns with the carry through all bits, at tt, ss and ff. A macro cycle is 4.7, 6.9 and 3.3 ns and 9.9, 14.9 and 7.0 ns. The tile's 20 ns time-out, four times its cycle at ss by the plan, agrees.
-- Devices of cells not drawn yet, assumed: hv_inv_x1 2, hv_buf_x4 8, hv_nand2_x1 4, hv_nand4_x1 8, hv_nor2_x1 4, hvs_addcell 44 (a mirror full adder and the VO selection). tile8_dyn 375, tile8_static 390, adder32_dyn and adder32_static 1,510 each. The benches drive each operand rail through a cell of 4 devices on its own supply.
+- The steps of the two runs above: serial steps 142 s on eight cores and 158 s on two, characterisation 345 s and 1,397 s for 2,597 CPU s, `signoff run` 477 s and 1,566 s for about 2,950 CPU s of checks. Each step's wall time is taken to grow with its CPU, on each machine at the rate that the run measured, and `signoff run` to last at least its longest single run.
+- 1.1 ms per device and simulated ns for a bench, the upper end of the 8 and 32-bit stand-ins of the tile and macro (0.85 to 1.09 ms, Keeper and charge-sharing benches, section Tile and macro benches). The share pieces of the runs above cost 1.1 to 1.5 ms.
+- 1.01 ms per device and ns for signoff's logic check: its deck of hvd_and8_nora at ss, run again alone (section CI cost).
+- 4.8 ms per device for reading a deck and its operating point: 176 CPU s for the 36,393 devices of the share deck of e527edc at tt, with the transient replaced by `op`.
+- Cycles, as before, from the completion times of the stand-ins plus a return path read from Liberty at 25 fF: a tile cycle of 3.6, 5.3 and 2.5 ns with random operands and 4.7, 7.0 and 3.3 ns with the carry through all bits at tt, ss and ff, a macro cycle of 4.7, 6.9 and 3.3 ns and 9.9, 14.9 and 7.0 ns.
+- Devices of what is not built yet, assumed: tile8_dyn 375, tile8_static 390, adder32_dyn 1,510, a bench-side tile controller 20, a rail driver 4 (34 rails on a tile, 130 on the macro), the six static cells as at e527edc (hvs_addcell 44).
 
-| item | measured figure it scales | by | CPU s |
+Each row's minutes on eight cores are its CPU at the rate of the step it joins. The rows that start with "if" are left out of the plan's total.
+
+| item | measured figure it scales | by | CPU s | longest run, CPU s | eight cores, min |
+|---|---|---|---|---|---|
+| characterisation of the six static cells | hvd_cvalid: 2.1 CPU s per arc group and corner, 0.5 s per input pin and corner, at e527edc | 50 arc groups and 15 pins per corner, each scaled by its cell's devices over hvd_cvalid's 6, as projected at e527edc | 1,581 |  | 3.5 |
+| logic, liberty and arcs of the six static cells | 427 CPU s for the seven characterised cells, 415 arcs items | 470 arcs items | 483 |  | 1.3 |
+| drc, lvs, pex, lef, original and rebuilt of the six static cells | 60 CPU s for the nine drawn cells | six cells | 40 |  | 0.1 |
+| abutment of 15 row cells | 51.1 CPU s for the nine drawn cells, 171 junctions | junctions grow as the square of the cells: 15 squared over 9 squared, less the nine | 91 |  | 0.2 |
+| drc, lvs, pex and lef of the three blocks | routed check of hv_demo (drc and lvs): 27.3 CPU s for 210 devices | 2,275 devices, twice for pex and lef | 592 |  | 1.6 |
+| logic of tile8_dyn at three corners | logic deck of hvd_and8_nora: 1.01 ms per device and ns | 72 steps of the carry-through cycle (6 ns at least), 375 devices | 518 | 191 | 1.4 |
+| logic of tile8_static at three corners | logic deck of hvd_and8_nora: 1.01 ms per device and ns | 72 steps of the carry-through cycle (6 ns at least), 390 devices | 539 | 199 | 1.5 |
+| logic of adder32_dyn at three corners | logic deck of hvd_and8_nora: 1.01 ms per device and ns | 40 steps of the carry-through cycle (6 ns at least), 1,510 devices | 1,940 | 909 | 5.2 |
+| if signoff draws 555 steps for tile8_dyn | the same | 483 more steps | 3,476 | 1,471 | 9.4 |
+| if signoff draws 555 steps for tile8_static | the same | 483 more steps | 3,615 | 1,530 | 9.8 |
+| if signoff draws 555 steps for adder32_dyn | the same | 515 more steps | 24,977 | 12,612 | 67.4 |
+| if tile8_static's block Liberty joins the corners' libraries: arcs at three corners | 1.01 ms per device and ns, 4.8 ms per device and transient | 20 arcs, one 30 ns transient each | 821 | 14 | 2.2 |
+| if adder32_dyn's block Liberty joins the corners' libraries: arcs at three corners | 1.01 ms per device and ns, 4.8 ms per device and transient | 68 arcs, one 30 ns transient each | 10,812 | 53 | 29.2 |
+| tile8 bench at three corners, energy segments at tt | 1.1 ms per device and ns, 4.8 ms per device and deck | 531 devices at tt, 395 at ss and ff; 64 random, 8 directed cycles, 20 ns of start; 16 constant and 16 idle at tt | 497 | 182 | 1.3 |
+| tile8_static bench at three corners, energy segments at tt | 1.1 ms per device and ns, 4.8 ms per device and deck | 546 devices at tt, 410 at ss and ff; the same cycles and the stale-VO pair; 16 constant and 16 idle at tt | 521 | 192 | 1.4 |
+| adder32 bench at three corners with the macro table's segments | the same | 2,030 devices at tt, 1,510 at ss and ff; 32 random, 8 directed, 8 withdrawn cycles (two each), 20 ns of start; 16 constant and 16 idle at tt | 2,621 | 236 | 7.1 |
+| C0 fault entries, two | 1.1 ms per device and ns; make views 5 s | 395 devices, 35 ns per corner up to the first time-out | 101 |  | 0.3 |
+| kit's KLayout LVS deck on 15 leaf cells and tile8_dyn | run_lvs.py: 6.4 and 7.1 CPU s on hvd_carry and hvd_and8_nora | 7 s per leaf cell, 20 s for tile8_dyn | 125 |  | 3.6 for both, as a step |
+| klayout-pex vectors on tile8_dyn at tt and ss | 1.1 ms per device and ns; the extraction not measured | 395 devices, 64 random cycles and 20 ns of start; 60 s for the extraction | 325 | 156 | 3.6 for both, as a step |
+
+| case | CPU s | eight cores | two cores |
 |---|---|---|---|
-| install, test, GDS, LEF, Verilog, decks, flow, cost table | 170 s of steps that run one after another | as measured | 170 (wall) |
-| characterisation of the nine drawn cells | 2,992 CPU s | as measured | 2,992 |
-| `signoff run` on the nine drawn cells | 2,563 s with both cores busy | two cores | 5,126 |
-| of which the share deck | 952, 917 and 955 CPU s per corner on one core each, at 588c86d | | 2,824 |
-| characterisation of the six static cells | hvd_cvalid: 2.1 CPU s per arc group and corner, 0.5 s per input pin and corner | 50 arc groups and 15 pins per corner, each scaled by its cell's devices over hvd_cvalid's 6; hvs_addcell alone has 30 groups | 1,581 |
-| signoff's checks of the six static cells | 2,082 CPU s of checks other than spec for the seven characterised cells (415 arcs items) | about 470 arcs items for the six, from their arc groups and pins against hvd_cvalid's 44 | 2,358 |
-| drc, lvs, pex, lef and original of the four blocks | routed check of hv_demo: 110 s for 210 devices | 3,785 devices | 1,983 |
-| logic and arcs of the four blocks | none | each block's [[cell]] names its bench, which stands in for logic and arcs (assumed; a whole-vector logic run of adder32_dyn would not fit) | 0 |
-| tile8 bench at three corners (tile8_errors, tile8_timeouts) | 1.1 ms per device and ns, 4.8 ms per device and deck | 530 devices (tile8_dyn, bench controller, rail drivers); 64 random and 8 directed cycles and 20 ns of start: 288, 415 and 206 ns | 538 |
-| tile8_static bench at three corners | the same | 460 devices, the same cycles | 467 |
-| adder32 bench at three corners, locked rows and macro table | the same | 2,030 devices (adder32_dyn and 130 rail drivers), four decks per corner; 32 random, 8 directed and 8 withdrawn cycles (twice a random cycle each), 16 constant cycles, 16 idle operand changes of 2 ns and 20 ns of start: 432, 613 and 319 ns | 3,163 |
-| macro table of adder32_static at tt | the same | 1,770 devices; 16 random, 16 constant and 16 idle cycles of 5 ns and 20 ns of start (at all three corners: 1,545) | 523 |
-| C0 fault entries, two | the same, and 2 s of `make views` | 530 devices, about 35 ns per corner up to the first time-out | 142 |
-| kit's KLayout LVS deck on 15 leaf cells and tile8_dyn | run_lvs.py: 6.4 and 7.1 CPU s on hvd_carry and hvd_and8_nora | 7 s per leaf cell, 20 s for tile8_dyn | 125 |
-| klayout-pex vectors on tile8_dyn at tt and ss | 1.1 ms per device and ns; the extraction not measured, klayout-pex not being installed here | 530 devices, 64 random cycles and 20 ns of start at tt and ss; 60 s for the extraction | 420 |
-| growth of the serial steps | test 33 s, GDS and LEF 2 s, flow 130 s | tests of the tiler, static cells and comparison, the tiler's GDS and LEF, six more cells in hv_demo | 90 (wall) |
+| the plan | 15,517 | 2,766 s, 46.1 minutes | 8,538 s, 142.3 minutes |
+| the plan, with the project's KLayout checks run beside signoff's instead of as a step before it | 15,517 | 2,623 s, 43.7 minutes | 8,523 s, 142.0 minutes |
+| the plan at 1.5 ms per device and ns for every bench and logic run | 18,676 | 3,319 s, 55.3 minutes | 10,215 s, 170.2 minutes |
+| the plan, if signoff draws 555 steps for each block's logic | 47,584 | 13,615 s, 226.9 minutes | 25,583 s, 426.4 minutes |
+| the plan, if the block Liberty of adder32_dyn and tile8_static joins the corners' libraries | 27,151 | 4,650 s, 77.5 minutes | 14,722 s, 245.4 minutes |
 
-Two cores: the serial steps take 260 s, and the rest, 4,573 CPU s of characterisation, 545 s of project checks and 14,299 s of `signoff run`, runs on both cores, 9,709 s. That is 9,969 s, 166 minutes, against 60 minutes and against the fallback of 110. The nine drawn cells alone already take 71.3 minutes. Of the 95 minutes that the rest of the library adds, the adder32 bench takes 26, the six static cells 33 (characterisation 13, checks 20), the block checks 17, the tile benches 8, the static macro table 4, the KLayout checks 5 and the rest 3.
+Eight cores: the plan comes to 46.1 minutes, 1.1 past the target of 45. The item that overruns is the project's KLayout step: the extraction and the ss run of the klayout-pex vectors, one after the other before `signoff run`, take 3.6 minutes of wall time for 450 CPU s. Run beside signoff's checks, the plan comes to 43.7 minutes. The largest items are the adder32 bench (7.1 minutes), the logic of adder32_dyn (5.2) and the characterisation of the six static cells (3.5). The plan's own figure was about 14,500 CPU s and 40 minutes. It left out the logic of the blocks, which the work orders of the tiles and the macro ask for at tt and ss and signoff runs at every corner: 3,000 CPU s with the project's own vectors. The logic run of adder32_dyn at ss is one ngspice process of about 900 CPU s, three times the plan's cap on a bench run, which signoff does not split; it is shorter than the rest of `signoff run` on eight cores.
 
-Eight cores: the share deck's three runs hold three cores for about 1,000 s each, and the rest of `signoff run`, 11,475 CPU s, shares the other five. The model gives 260 s of serial steps, 572 s of characterisation, 121 s of project checks and 2,295 s of `signoff run`: 3,247 s, 54 minutes. For the nine drawn cells alone the same model gives 1,861 s, where the spec check's 1,317 s on eight cores at f3fe98d sets `signoff run`, against the 2,005 s measured on eight cores at f2d22e6. Scaled by that ratio, the whole library takes 3,498 s on eight cores, 58 minutes. Scaled by the second eight-core run, of 58b909a (2,186 s), it takes 3,814 s, 64 minutes. The eight-core projection is therefore at the limit of 60 minutes, inside it by 2 minutes on the faster run and past it by 4 on the slower, and it stands on signoff/pending with the two-core overrun.
+Two risks are larger than the margin. The figures rest on 1.1 ms per device and ns; at the 1.5 ms of the dearest share pieces, the plan takes 55.3 minutes, 10.3 past the target, of which the adder32 bench takes 10.1. The time step of the tile and macro benches is not set yet (shared design review, finding 21), and a smaller step costs more. And two of signoff's checks on the blocks are not measured, because no block exists yet: how many steps its logic check draws for a block of 36 or 130 inputs (555 for hvd_and8_nora, 16 inputs, which for the blocks would take 227 minutes on eight cores), and what its arcs check simulates for a block Liberty (at one 30 ns transient per arc, 77.5 minutes if the block Liberty joins the corners' libraries). The tile and macro work orders must give the blocks the project's own logic vectors, and the macro-table work order must decide whether the block Liberty joins the corners' libraries, with the cost measured on tile8_dyn first.
 
-No change that keeps every table point, corner, vector class, fault entry and limit fits two cores in 110 minutes: the characterisation of the 15 cells and signoff's checks of them alone take 100 minutes of two cores, before any block or its bench. The overrun is on signoff/pending as heavyoxide:budget:ci with these figures.
-
+Two cores: the plan takes 142.3 minutes, past the specification's 60 and past the 120 at which the CI runner stops a run, as the plan expects (shared design review, finding 20). The nine drawn cells alone took 52.0 minutes. The two-core time is a listed miss on signoff/pending as heavyoxide:budget:ci, with both measured times and this projection.
