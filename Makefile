@@ -6,7 +6,7 @@ all: install views diffusion lib verilog benches flow signoff
 
 # SET-UP: the Python packages of requirements.txt, and the Debian packages of the tools that the build and
 # the tests call (tool:package), each only where its tool is missing; Icarus Verilog runs the routed
-# block's bench and the model tests, patch applies the planted faults of the tests
+# block's bench and its tests, patch applies the planted faults
 APT_TOOLS ?= iverilog:iverilog vvp:iverilog patch:patch
 SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
 

@@ -9,10 +9,13 @@ import sys
 
 # MEASURED: the CI runs of this work order on clean clones with an empty HOME (Results, section CI wall time),
 # and each check of `signoff run` alone on the eight-core run's build (Results, section CI cost)
-SERIAL = {8: 142, 2: 158}         # s: install, test, GDS, LEF, diffusion, Verilog, decks, flow and cost table
-CHAR_WALL = {8: 345, 2: 1397}     # s of characterisation
-CHAR_CPU = {8: 2597, 2: 2723}     # CPU s of the characteriser's ngspice processes (cost table)
-SIGNOFF_WALL = {8: 477, 2: 1566}  # s of `signoff run`
+# 8: 59c678d on eight cores; 2: 723db73 on two; "8 slow": 2517a4d on eight cores, the same library, whose
+# characteriser took 17 % more CPU: every CPU figure of the projection is raised by that factor for it
+SERIAL = {8: 142, 2: 158, "8 slow": 153}          # s: install, test, GDS, LEF, diffusion, Verilog, decks, flow and cost table
+CHAR_WALL = {8: 345, 2: 1397, "8 slow": 398}      # s of characterisation
+CHAR_CPU = {8: 2597, 2: 2723, "8 slow": 3027}     # CPU s of the characteriser's ngspice processes (cost table)
+SIGNOFF_WALL = {8: 477, 2: 1566, "8 slow": 577}   # s of `signoff run`
+SLOW = CHAR_CPU["8 slow"] / CHAR_CPU[8]
 CHECK_CPU = {"drc": 36.8, "abutment": 51.1, "lvs": 8.8, "pex": 7.8, "lef": 2.3, "original": 2.1,
              "routed": 27.3, "rebuilt": 2.2, "logic": 236.0, "liberty": 4.1, "arcs": 186.8,
              "spec": 2077.9, "faults": 303.0}   # CPU s of each check alone, eight cores
@@ -147,11 +150,13 @@ def wall(rows, variants=(), beside=False):
     char, rest = rows[0][3], sum(row[3] for row in rows[1:])
     pole = max([SPEC_WALL8] + [row[4] for row in rows])
     times = {}
-    for cores in (8, 2):
-        signoff = SIGNOFF_WALL[cores] * (SIGNOFF_CPU + rest) / SIGNOFF_CPU
-        times[cores] = (SERIAL[cores] + grow + CHAR_WALL[cores] * (CHAR_CPU[8] + char) / CHAR_CPU[8]
-                        + (0.0 if beside else PROJECT_STEP[cores]) + max(signoff, pole))
-    return times[8], times[2], CHAR_CPU[8] + SIGNOFF_CPU + char + rest + step
+    for run in (8, 2, "8 slow"):
+        cores, factor = (8, SLOW) if run == "8 slow" else (run, 1.0)
+        signoff = SIGNOFF_WALL[run] * (SIGNOFF_CPU + rest) / SIGNOFF_CPU
+        char_wall = CHAR_WALL[run] * (CHAR_CPU[run] + factor * char) / CHAR_CPU[run]
+        times[run] = (SERIAL[run] + grow + char_wall + (0.0 if beside else factor * PROJECT_STEP[cores])
+                      + max(signoff, factor * pole))
+    return times[8], times[2], times["8 slow"], CHAR_CPU[8] + SIGNOFF_CPU + char + rest + step
 
 
 def main():
@@ -176,10 +181,10 @@ def main():
     print()
     for variants, beside in (((), False), ((), True), (("sampled",), False), (("arcs",), False),
                              (("sampled", "arcs"), False)):
-        eight, two, cpu = wall(rows, variants, beside)
+        eight, two, slow, cpu = wall(rows, variants, beside)
         name = " and ".join(variants) or "plan" + (", KLayout checks beside signoff's" if beside else "")
         print(f"{name}: {cpu:,.0f} CPU s; eight cores {eight:,.0f} s ({eight / 60:.1f} min), "
-              f"two cores {two:,.0f} s ({two / 60:.1f} min)")
+              f"on the slower run {slow:,.0f} s ({slow / 60:.1f} min); two cores {two:,.0f} s ({two / 60:.1f} min)")
 
 
 if __name__ == "__main__":
