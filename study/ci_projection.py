@@ -9,13 +9,13 @@ import sys
 
 # MEASURED: the CI runs of this work order on clean clones with an empty HOME (Results, section CI wall time),
 # and each check of `signoff run` alone on the eight-core run's build (Results, section CI cost)
-# 8: 59c678d on eight cores; 2: 723db73 on two; "8 slow": 2517a4d on eight cores, the same library, whose
-# characteriser took 17 % more CPU: every CPU figure of the projection is raised by that factor for it
-SERIAL = {8: 142, 2: 158, "8 slow": 153}          # s: install, test, GDS, LEF, diffusion, Verilog, decks, flow and cost table
-CHAR_WALL = {8: 345, 2: 1397, "8 slow": 398}      # s of characterisation
-CHAR_CPU = {8: 2597, 2: 2723, "8 slow": 3027}     # CPU s of the characteriser's ngspice processes (cost table)
-SIGNOFF_WALL = {8: 477, 2: 1566, "8 slow": 577}   # s of `signoff run`
-SLOW = CHAR_CPU["8 slow"] / CHAR_CPU[8]
+# Each run: cores, serial steps (install, test, GDS, LEF, diffusion, Verilog, decks, flow and cost table), wall
+# time of characterisation, CPU of the characteriser's ngspice processes (cost table) and wall time of
+# `signoff run`, in s. The eight-core runs build and judge the same library; a slower run's CPU figures
+# are every CPU figure of the projection raised by its characteriser's CPU over that of 59c678d.
+RUNS = {"59c678d": (8, 142, 345, 2597, 477), "2517a4d": (8, 153, 398, 3027, 577),
+        "94281d8": (8, 189, 474, 3415, 647), "723db73": (2, 158, 1397, 2723, 1566)}
+BASE = "59c678d"
 CHECK_CPU = {"drc": 36.8, "abutment": 51.1, "lvs": 8.8, "pex": 7.8, "lef": 2.3, "original": 2.1,
              "routed": 27.3, "rebuilt": 2.2, "logic": 236.0, "liberty": 4.1, "arcs": 186.8,
              "spec": 2077.9, "faults": 303.0}   # CPU s of each check alone, eight cores
@@ -150,13 +150,13 @@ def wall(rows, variants=(), beside=False):
     char, rest = rows[0][3], sum(row[3] for row in rows[1:])
     pole = max([SPEC_WALL8] + [row[4] for row in rows])
     times = {}
-    for run in (8, 2, "8 slow"):
-        cores, factor = (8, SLOW) if run == "8 slow" else (run, 1.0)
-        signoff = SIGNOFF_WALL[run] * (SIGNOFF_CPU + rest) / SIGNOFF_CPU
-        char_wall = CHAR_WALL[run] * (CHAR_CPU[run] + factor * char) / CHAR_CPU[run]
-        times[run] = (SERIAL[run] + grow + char_wall + (0.0 if beside else factor * PROJECT_STEP[cores])
+    for run, (cores, serial, char_wall, char_cpu, signoff_wall) in RUNS.items():
+        factor = char_cpu / RUNS[BASE][3] if cores == 8 else 1.0
+        signoff = signoff_wall * (SIGNOFF_CPU + rest) / SIGNOFF_CPU
+        char_wall = char_wall * (char_cpu + factor * char) / char_cpu
+        times[run] = (serial + grow + char_wall + (0.0 if beside else factor * PROJECT_STEP[cores])
                       + max(signoff, factor * pole))
-    return times[8], times[2], times["8 slow"], CHAR_CPU[8] + SIGNOFF_CPU + char + rest + step
+    return times, RUNS[BASE][3] + SIGNOFF_CPU + char + rest + step
 
 
 def main():
@@ -171,21 +171,20 @@ def main():
         longest = f"{pole:,.0f}" if pole else ""
         # minutes on eight cores: at the measured rate of the step that the item joins
         if k == 0:
-            minutes = cpu * CHAR_WALL[8] / CHAR_CPU[8] / 60
+            minutes = cpu * RUNS[BASE][2] / RUNS[BASE][3] / 60
         elif variant == "step":
             minutes = float("nan")
         else:
-            minutes = cpu * SIGNOFF_WALL[8] / SIGNOFF_CPU / 60
+            minutes = cpu * RUNS[BASE][4] / SIGNOFF_CPU / 60
         shown = f"{minutes:.1f}" if minutes == minutes else f"{PROJECT_STEP[8] / 60:.1f} for both, as a step"
         print(f"| {item} | {figure} | {by} | {cpu:,.0f} | {longest} | {shown} |")
     print()
     for variants, beside in (((), False), ((), True), (("sampled",), False), (("arcs",), False),
                              (("sampled", "arcs"), False)):
-        eight, two, slow, cpu = wall(rows, variants, beside)
+        times, cpu = wall(rows, variants, beside)
         name = " and ".join(variants) or "plan" + (", KLayout checks beside signoff's" if beside else "")
-        print(f"{name}: {cpu:,.0f} CPU s; eight cores {eight:,.0f} s ({eight / 60:.1f} min), "
-              f"on the slower run {slow:,.0f} s ({slow / 60:.1f} min); two cores {two:,.0f} s ({two / 60:.1f} min)")
-
+        print(f"{name}: {cpu:,.0f} CPU s; " + "; ".join(
+            f"by {run} on {RUNS[run][0]} cores {t:,.0f} s ({t / 60:.1f} min)" for run, t in times.items()))
 
 if __name__ == "__main__":
     main()

@@ -1,10 +1,10 @@
 # Results
 
-This landing measures CI on eight and on two cores and projects it over the whole library of the revised plan, without adder32_static (sections CI wall time, CI cost and CI budget). Its CI runs, of 59c678d and 2517a4d on all eight cores of the machine and of 723db73 restricted with taskset to two of them, on clean clones with an empty HOME and shared/ beside them, give those sections and the section Sign-off. No cell, Liberty table, bench deck or judged limit changed, and the runs gave the same verdict and the same figures to the last digit. The keeper and share runs before and after their cut into pieces are from 8e22d8d and a384687. The rest of this note is from the CI run of commit e527edc on two cores, which gave the figures of the cells at that landing; the Liberty files of e527edc are those of 9729224 to the last digit. No simulation sets `rshunt` (Characterisation). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record.
+This landing measures CI on eight and on two cores and projects it over the whole library of the revised plan, without adder32_static (sections CI wall time, CI cost and CI budget). Its CI runs, of 59c678d, 2517a4d and 94281d8 on all eight cores of the machine and of 723db73 restricted with taskset to two of them, on clean clones with an empty HOME and shared/ beside them, give those sections and the section Sign-off. No cell, Liberty table, bench deck or judged limit changed, and the runs gave the same verdict and the same figures to the last digit. The keeper and share runs before and after their cut into pieces are from 8e22d8d and a384687. The rest of this note is from the CI run of commit e527edc on two cores, which gave the figures of the cells at that landing; the Liberty files of e527edc are those of 9729224 to the last digit. No simulation sets `rshunt` (Characterisation). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record.
 
 ## Sign-off
 
-The verdict line of `signoff run signoff/hvlib.toml` in the CI runs of 59c678d, 723db73 and 2517a4d, on clean clones with shared/ beside them, was:
+The verdict line of `signoff run signoff/hvlib.toml` in the CI runs of 59c678d, 723db73, 2517a4d and 94281d8, on clean clones with shared/ beside them, was:
 
     SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
 
@@ -143,25 +143,25 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-.ci/run on clean clones with an empty HOME and shared/ beside them: 59c678d and 2517a4d on all eight cores of the machine, and 723db73 restricted with taskset to two of them, each with nothing else running. 723db73 differs from 59c678d in documents and in the CPU seconds that .ci/run now prints after each step, and 2517a4d from 723db73 in documents and a study script, so all three build and judge the same library. Each make target prints its start time, so the steps of make are read from the log. The earlier columns are kept for comparison.
+.ci/run on clean clones with an empty HOME and shared/ beside them: 59c678d, 2517a4d and 94281d8 on all eight cores of the machine, and 723db73 restricted with taskset to two of them, each with nothing else running. 723db73 differs from 59c678d in documents and in the CPU seconds that .ci/run now prints after each step, and 2517a4d and 94281d8 from 723db73 in documents, a study script and a Makefile comment, so all four build and judge the same library. Each make target prints its start time, so the steps of make are read from the log. The earlier columns are kept for comparison.
 
-| step | 59c678d, eight cores (s) | 2517a4d, eight cores (s) | 723db73, two cores (s) | 3ba5a59, eight cores (s) | e527edc, two cores (s) |
-|---|---|---|---|---|---|
-| test (`make test`, with its install) | 43 | 36 | 38 | 34 | 33 |
-| make: install | 3 | 2 | 2 | 3 (pip step of .ci/run) | 3 (pip step of .ci/run) |
-| make: GDS, LEF and diffusion check | 5 | 2 | 2 | 2 | 2 |
-| make: characterisation | 345 | 398 | 1,397 | 324 | 1,542 |
-| make: Verilog and bench decks | 1 | 1 | 1 | 1 | 1 |
-| make: flow of hv_demo, tap check and bench | 89 | 111 | 114 | 82 | 130 |
-| make: `signoff run` | 477 | 577 | 1,566 | 462 | 2,563 |
-| make, whole | 917 | 1,091 | 3,082 | 871 | 4,238 |
-| cost table | 1 | 1 | 1 | 1 | 1 |
-| whole of .ci/run | 961 | 1,127 | 3,121 | 909 | 4,275 |
-| CPU of the whole run, user and system | 5,648 | 6,600 | 5,819 | | |
+| step | 59c678d, eight cores (s) | 2517a4d, eight cores (s) | 94281d8, eight cores (s) | 723db73, two cores (s) | 3ba5a59, eight cores (s) | e527edc, two cores (s) |
+|---|---|---|---|---|---|---|
+| test (`make test`, with its install) | 43 | 36 | 49 | 38 | 34 | 33 |
+| make: install | 3 | 2 | 4 | 2 | 3 (pip step of .ci/run) | 3 (pip step of .ci/run) |
+| make: GDS, LEF and diffusion check | 5 | 2 | 2 | 2 | 2 | 2 |
+| make: characterisation | 345 | 398 | 474 | 1,397 | 324 | 1,542 |
+| make: Verilog and bench decks | 1 | 1 | 2 | 1 | 1 | 1 |
+| make: flow of hv_demo, tap check and bench | 89 | 111 | 131 | 114 | 82 | 130 |
+| make: `signoff run` | 477 | 577 | 647 | 1,566 | 462 | 2,563 |
+| make, whole | 917 | 1,091 | 1,260 | 3,082 | 871 | 4,238 |
+| cost table | 1 | 1 | 1 | 1 | 1 | 1 |
+| whole of .ci/run | 961 | 1,127 | 1,309 | 3,121 | 909 | 4,275 |
+| CPU of the whole run, user and system | 5,648 | 6,600 | 7,377 | 5,819 | | |
 
 Two cores took 52.0 minutes for the nine drawn cells, within the 60 minutes, where e527edc took 71.3 and a384687 64. The difference is the share bench: its pieces hold 1,085 pairs of hvd_and8_nora from classes instead of the stated list, and no run of it holds a core for 950 CPU s. The two-core run printed 48 CPU s for `make test` and 5,770 for make. Its characterisation kept 1.95 cores busy and `signoff run` about 1.8 to 1.9, on the check CPU of the table below.
 
-On eight cores the run of 59c678d took 16.0 minutes. Characterisation kept 7.5 cores busy, and `signoff run` about 6.2. The spec check took 305 s of the step's 477, and 283 s alone. The run of 2517a4d, with the same library and nothing else running, took 18.8 minutes and 17 % more CPU: its characteriser took 3,027 CPU s, its share runs 655 to 698 CPU s per corner and its keeper runs 56 to 68, and the spec check 372 s. That is the spread of this machine between runs, and the projection below is scaled by both.
+On eight cores the run of 59c678d took 16.0 minutes. Characterisation kept 7.5 cores busy, and `signoff run` about 6.2. The spec check took 305 s of the step's 477, and 283 s alone. The runs of 2517a4d and 94281d8, with the same library and nothing else running, took 18.8 and 21.8 minutes. Their characterisers took 3,027 and 3,415 CPU s, 17 and 31 % more than that of 59c678d, their share runs 655 to 698 and 733 to 777 CPU s per corner, and their spec checks 372 s and 418 s. The same work took a third more CPU within three hours on this machine, and the projection below is scaled by each run.
 
 ## CI cost
 
@@ -261,7 +261,7 @@ The whole library of the revised plan (architecture, Budgets, CI) against the ru
 
 Measured figures used throughout:
 
-- The steps of the runs above: serial steps 142 s on eight cores (59c678d) and 158 s on two, characterisation 345 s and 1,397 s for 2,597 and 2,723 CPU s, `signoff run` 477 s and 1,566 s for about 2,950 CPU s of checks. Each step's wall time is taken to grow with its CPU, at the rate that the run measured, and `signoff run` to last at least its longest single run. The slower eight-core run, of 2517a4d, took 153 s of serial steps, 398 s of characterisation for 3,027 CPU s and 577 s of `signoff run`; scaled by it, every CPU figure of the table is raised by its 17 %.
+- The steps of the runs above: serial steps 142 s on eight cores (59c678d) and 158 s on two, characterisation 345 s and 1,397 s for 2,597 and 2,723 CPU s, `signoff run` 477 s and 1,566 s for about 2,950 CPU s of checks. Each step's wall time is taken to grow with its CPU, at the rate that the run measured, and `signoff run` to last at least its longest single run. The slower eight-core runs, of 2517a4d and 94281d8, took 153 s and 189 s of serial steps, 398 s and 474 s of characterisation for 3,027 and 3,415 CPU s, and 577 s and 647 s of `signoff run`; scaled by either, every CPU figure of the table is raised by its characteriser's 17 or 31 %.
 - 1.1 ms per device and simulated ns for a bench, just above the 8 and 32-bit stand-ins of the tile and macro (0.85 to 1.09 ms, Keeper and charge-sharing benches, section Tile and macro benches). The share pieces of the runs above cost 1.1 to 1.5 ms.
 - 1.01 ms per device and ns for signoff's logic check: its deck of hvd_and8_nora at ss, run again alone (section CI cost).
 - 4.8 ms per device for reading a deck and its operating point: 176 CPU s for the 36,393 devices of the share deck of e527edc at tt, with the transient replaced by `op`.
@@ -292,16 +292,16 @@ Each row's minutes on eight cores are its CPU at the rate of the step it joins. 
 | kit's KLayout LVS deck on 15 leaf cells and tile8_dyn | run_lvs.py: 6.4 and 7.1 CPU s on hvd_carry and hvd_and8_nora | 7 s per leaf cell, 20 s for tile8_dyn | 125 |  | 3.6 for both, as a step |
 | klayout-pex vectors on tile8_dyn at tt and ss | 1.1 ms per device and ns; the extraction not measured | 395 devices, 64 random cycles and 20 ns of start; 60 s for the extraction | 325 | 156 | 3.6 for both, as a step |
 
-| case | CPU s | eight cores, by 59c678d | eight cores, by 2517a4d | two cores |
-|---|---|---|---|---|
-| the plan | 15,517 | 2,766 s, 46.1 minutes | 3,268 s, 54.5 minutes | 8,499 s, 141.7 minutes |
-| the plan, with the project's KLayout checks run beside signoff's instead of as a step before it | 15,517 | 2,623 s, 43.7 minutes | 3,104 s, 51.7 minutes | 8,483 s, 141.4 minutes |
-| the plan at 1.5 ms per device and ns for every bench and logic run | 18,676 | 3,319 s, 55.3 minutes | 3,934 s, 65.6 minutes | 10,175 s, 169.6 minutes |
-| the plan, if signoff draws 555 steps for each block's logic | 47,584 | 13,615 s, 226.9 minutes | 15,835 s, 263.9 minutes | 25,544 s, 425.7 minutes |
-| the plan, if the block Liberty of adder32_dyn and tile8_static joins the corners' libraries | 27,151 | 4,650 s, 77.5 minutes | 5,546 s, 92.4 minutes | 14,683 s, 244.7 minutes |
+| case | CPU s | eight cores, by 59c678d | by 2517a4d | by 94281d8 | two cores |
+|---|---|---|---|---|---|
+| the plan | 15,517 | 2,766 s, 46.1 minutes | 3,268 s, 54.5 minutes | 3,717 s, 62.0 minutes | 8,499 s, 141.7 minutes |
+| the plan, with the project's KLayout checks run beside signoff's instead of as a step before it | 15,517 | 2,623 s, 43.7 minutes | 3,104 s, 51.7 minutes | 3,532 s, 58.9 minutes | 8,483 s, 141.4 minutes |
+| the plan at 1.5 ms per device and ns for every bench and logic run | 18,676 | 3,319 s, 55.3 minutes | 3,934 s, 65.6 minutes | 4,464 s, 74.4 minutes | 10,175 s, 169.6 minutes |
+| the plan, if signoff draws 555 steps for each block's logic | 47,584 | 13,615 s, 226.9 minutes | 15,835 s, 263.9 minutes | 17,910 s, 298.5 minutes | 25,544 s, 425.7 minutes |
+| the plan, if the block Liberty of adder32_dyn and tile8_static joins the corners' libraries | 27,151 | 4,650 s, 77.5 minutes | 5,546 s, 92.4 minutes | 6,272 s, 104.5 minutes | 14,683 s, 244.7 minutes |
 
-Eight cores: the plan comes to 46.1 minutes scaled by the run of 59c678d and 54.5 scaled by that of 2517a4d, 1.1 to 9.5 minutes past the target of 45. The spread of this machine between two runs of the same library, 17 %, is larger than the room that the target leaves, so the target is not met on the slower run whatever the plan's items cost. Of the items, the one that overruns on the faster run is the project's KLayout step: the extraction and the ss run of the klayout-pex vectors, one after the other before `signoff run`, take 3.6 minutes of wall time for 450 CPU s. Run beside signoff's checks, the plan comes to 43.7 and 51.7 minutes. The largest items are the adder32 bench (7.1 minutes), the logic of adder32_dyn (5.2) and the characterisation of the six static cells (3.5). The plan's own figure was about 14,500 CPU s and 40 minutes. It left out the logic of the blocks, which the work orders of the tiles and the macro ask for at tt and ss and signoff runs at every corner: 3,000 CPU s with the project's own vectors. The logic run of adder32_dyn at ss is one ngspice process of about 900 CPU s, three times the plan's cap on a bench run, which signoff does not split; it is shorter than the rest of `signoff run` on eight cores.
+Eight cores: the plan comes to 46.1, 54.5 and 62.0 minutes scaled by the runs of 59c678d, 2517a4d and 94281d8, 1.1 to 17.0 minutes past the target of 45, and 2.0 past the 60 minutes of the specification on the slowest. The spread of this machine between runs of the same library, up to 31 % in CPU, is larger than the room that the target leaves, so the target is not met on the slower runs whatever the plan's items cost. Of the items, the one that overruns on the faster run is the project's KLayout step: the extraction and the ss run of the klayout-pex vectors, one after the other before `signoff run`, take 3.6 minutes of wall time for 450 CPU s. Run beside signoff's checks, the plan comes to 43.7, 51.7 and 58.9 minutes. The largest items are the adder32 bench (7.1 minutes), the logic of adder32_dyn (5.2) and the characterisation of the six static cells (3.5). The plan's own figure was about 14,500 CPU s and 40 minutes. It left out the logic of the blocks, which the work orders of the tiles and the macro ask for at tt and ss and signoff runs at every corner: 3,000 CPU s with the project's own vectors. The logic run of adder32_dyn at ss is one ngspice process of about 900 CPU s, three times the plan's cap on a bench run, which signoff does not split; it is shorter than the rest of `signoff run` on eight cores.
 
-Two more risks are larger than the margin. The figures rest on 1.1 ms per device and ns; at the 1.5 ms of the dearest share pieces, the plan takes 55.3 minutes by 59c678d, 10.3 past the target, of which the adder32 bench takes 10.1, and 65.6 by 2517a4d. The time step of the tile and macro benches is not set yet (shared design review, finding 21), and a smaller step costs more. And two of signoff's checks on the blocks are not measured, because no block exists yet: how many steps its logic check draws for a block of 36 or 130 inputs (555 for hvd_and8_nora, 16 inputs, which for the blocks would take 227 minutes on eight cores), and what its arcs check simulates for a block Liberty (at one 30 ns transient per arc, 77.5 minutes if the block Liberty joins the corners' libraries). The tile and macro work orders must give the blocks the project's own logic vectors, and the macro-table work order must decide whether the block Liberty joins the corners' libraries, with the cost measured on tile8_dyn first.
+Two more risks are larger than the margin. The figures rest on 1.1 ms per device and ns; at the 1.5 ms of the dearest share pieces, the plan takes 55.3 minutes by 59c678d, 10.3 past the target, of which the adder32 bench takes 10.1, 65.6 by 2517a4d and 74.4 by 94281d8. The time step of the tile and macro benches is not set yet (shared design review, finding 21), and a smaller step costs more. And two of signoff's checks on the blocks are not measured, because no block exists yet: how many steps its logic check draws for a block of 36 or 130 inputs (555 for hvd_and8_nora, 16 inputs, which for the blocks would take 227 minutes on eight cores), and what its arcs check simulates for a block Liberty (at one 30 ns transient per arc, 77.5 minutes if the block Liberty joins the corners' libraries). The tile and macro work orders must give the blocks the project's own logic vectors, and the macro-table work order must decide whether the block Liberty joins the corners' libraries, with the cost measured on tile8_dyn first.
 
 Two cores: the plan takes 141.7 minutes, past the specification's 60 and past the 120 at which the CI runner stops a run, as the plan expects (shared design review, finding 20). The nine drawn cells alone took 52.0 minutes. The two-core time is a listed miss on signoff/pending as heavyoxide:budget:ci, with both measured times and this projection.
