@@ -89,16 +89,18 @@ def lines():
     devices = sum(DEV.values())
     add("drc, lvs, pex and lef of the three blocks", f"routed check of hv_demo (drc and lvs): {CHECK_CPU['routed']} CPU s for {ROUTED_DEVICES} devices",
         f"{devices:,} devices, twice for pex and lef", 2 * CHECK_CPU["routed"] * devices / ROUTED_DEVICES)
+    logic, sampled = [], []
     for block, steps in LOGIC_STEPS.items():
         ripple = MACRO_RIPPLE if block == "adder32_dyn" else TILE_RIPPLE
-        cpu = [DEV[block] * steps * max(6.0, r) * MS_DEVICE_NS_LOGIC for r in ripple]
-        add(f"logic of {block} at three corners", "logic deck of hvd_and8_nora: 1.01 ms per device and ns",
-            f"{steps} steps of the carry-through cycle (6 ns at least), {DEV[block]:,} devices", sum(cpu), max(cpu))
-    for block, steps in LOGIC_STEPS.items():
-        ripple = MACRO_RIPPLE if block == "adder32_dyn" else TILE_RIPPLE
-        cpu = [DEV[block] * (SAMPLED_STEPS - steps) * max(6.0, r) * MS_DEVICE_NS_LOGIC for r in ripple]
-        add(f"if signoff draws {SAMPLED_STEPS} steps for {block}", "the same",
-            f"{SAMPLED_STEPS - steps} more steps", sum(cpu), max(cpu) * SAMPLED_STEPS / (SAMPLED_STEPS - steps), "sampled")
+        step = [DEV[block] * max(6.0, r) * MS_DEVICE_NS_LOGIC for r in ripple]   # CPU s of one step
+        logic.append((f"logic of {block} at three corners", "logic deck of hvd_and8_nora: 1.01 ms per device and ns",
+                      f"{steps} steps of the carry-through cycle (6 ns at least), {DEV[block]:,} devices",
+                      steps * sum(step), steps * max(step)))
+        sampled.append((f"if signoff draws {SAMPLED_STEPS} steps for {block}", "the same",
+                        f"{SAMPLED_STEPS - steps} more steps", (SAMPLED_STEPS - steps) * sum(step),
+                        SAMPLED_STEPS * max(step), "sampled"))
+    for row in logic + sampled:
+        add(*row)
     for block, arcs in BLOCK_ARCS.items():
         one = DEV[block] * (ARC_NS * MS_DEVICE_NS_LOGIC + READ_S_DEVICE)
         add(f"if {block}'s block Liberty joins the corners' libraries: arcs at three corners",
@@ -131,15 +133,12 @@ def lines():
     add("klayout-pex vectors on tile8_dyn at tt and ss", "1.1 ms per device and ns; the extraction not measured",
         f"{tile_dyn} devices, 64 random cycles and 20 ns of start; 60 s for the extraction", sum(runs) + 60,
         max(runs), "step")
-    PROJECT_STEP[8] = 60 + max(max(runs), lvs / 8)
-    PROJECT_STEP[2] = 60 + (sum(runs) + lvs) / 2
-    return rows
+    # s of that make step on eight and on two cores
+    project_step = {8: 60 + max(max(runs), lvs / 8), 2: 60 + (sum(runs) + lvs) / 2}
+    return rows, project_step
 
 
-PROJECT_STEP = {}                 # s of the make step of the project's KLayout checks, on eight and two cores
-
-
-def wall(rows, variants=(), beside=False):
+def wall(rows, project_step, variants=(), beside=False):
     """Eight-core and two-core seconds of the whole library with the rows of the given variants: each
     measured step's wall time grows with its CPU, and `signoff run` lasts at least its longest run.
     beside: the project's KLayout checks run beside signoff's checks instead of as a step before them."""
@@ -154,7 +153,7 @@ def wall(rows, variants=(), beside=False):
         factor = char_cpu / RUNS[BASE][3] if cores == 8 else 1.0
         signoff = signoff_wall * (SIGNOFF_CPU + rest) / SIGNOFF_CPU
         char_wall = char_wall * (char_cpu + factor * char) / char_cpu
-        times[run] = (serial + grow + char_wall + (0.0 if beside else factor * PROJECT_STEP[cores])
+        times[run] = (serial + grow + char_wall + (0.0 if beside else factor * project_step[cores])
                       + max(signoff, factor * pole))
     return times, RUNS[BASE][3] + SIGNOFF_CPU + char + rest + step
 
@@ -164,27 +163,27 @@ def main():
     # --ms X: every bench and logic run at X ms per device and ns instead (the share pieces took 1.1 to 1.5)
     if len(sys.argv) == 3 and sys.argv[1] == "--ms":
         MS_DEVICE_NS = MS_DEVICE_NS_LOGIC = float(sys.argv[2]) * 1e-3
-    rows = lines()
+    rows, project_step = lines()
     print("| item | measured figure it scales | by | CPU s | longest run, CPU s | eight cores, min |")
     print("|---|---|---|---|---|---|")
     for k, (item, figure, by, cpu, pole, variant) in enumerate(rows):
         longest = f"{pole:,.0f}" if pole else ""
         # minutes on eight cores: at the measured rate of the step that the item joins
         if k == 0:
-            minutes = cpu * RUNS[BASE][2] / RUNS[BASE][3] / 60
+            shown = f"{cpu * RUNS[BASE][2] / RUNS[BASE][3] / 60:.1f}"
         elif variant == "step":
-            minutes = float("nan")
+            shown = f"{project_step[8] / 60:.1f} for both, as a step"
         else:
-            minutes = cpu * RUNS[BASE][4] / SIGNOFF_CPU / 60
-        shown = f"{minutes:.1f}" if minutes == minutes else f"{PROJECT_STEP[8] / 60:.1f} for both, as a step"
+            shown = f"{cpu * RUNS[BASE][4] / SIGNOFF_CPU / 60:.1f}"
         print(f"| {item} | {figure} | {by} | {cpu:,.0f} | {longest} | {shown} |")
     print()
     for variants, beside in (((), False), ((), True), (("sampled",), False), (("arcs",), False),
                              (("sampled", "arcs"), False)):
-        times, cpu = wall(rows, variants, beside)
+        times, cpu = wall(rows, project_step, variants, beside)
         name = " and ".join(variants) or "plan" + (", KLayout checks beside signoff's" if beside else "")
         print(f"{name}: {cpu:,.0f} CPU s; " + "; ".join(
             f"by {run} on {RUNS[run][0]} cores {t:,.0f} s ({t / 60:.1f} min)" for run, t in times.items()))
+
 
 if __name__ == "__main__":
     main()
