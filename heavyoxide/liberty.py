@@ -127,10 +127,16 @@ def cell_lines(view):
         for related in sorted({result.arc.related for result in view.arcs if result.arc.output == pin}):
             results = sorted((r for r in view.arcs if r.arc.output == pin and r.arc.related == related),
                              key=lambda r: r.arc.output_edge, reverse=True)
-            same = {r.arc.related_edge == r.arc.output_edge for r in results}
-            if len(same) != 1:
+            # A binate pin's groups each hold both input edges; unate groups of opposite senses are a fault.
+            groups = [result.senses or {result.arc.related_edge == result.arc.output_edge} for result in results]
+            binate = [len(senses) == 2 for senses in groups]
+            same = set().union(*groups)
+            if any(binate) and not all(binate) or not any(binate) and len(same) != 1:
                 raise LibertyError(f"{view.name} {related}-{pin}: arcs of both senses")
-            sense = "positive_unate" if same.pop() else "negative_unate"
+            edges = [result.arc.output_edge for result in results]
+            if len(edges) != len(set(edges)):
+                raise LibertyError(f"{view.name} {related}-{pin}: two tables of one output edge")
+            sense = "non_unate" if all(binate) else "positive_unate" if same.pop() else "negative_unate"
             lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]
             for result in results:

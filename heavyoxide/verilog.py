@@ -14,11 +14,32 @@ class VerilogError(Exception):
     pass
 
 
+def bracket(index, value):
+    """(lower position, weight of the upper one) of value in an index; outside it is an error."""
+    if not index[0] - 1e-12 <= value <= index[-1] + 1e-12:
+        return None
+    if value in index:
+        return index.index(value), 0.0
+    upper = next(i for i, x in enumerate(index) if x > value)
+    return upper - 1, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+
+
 def point(group, first, second):
+    """The table at one slew and load, between grid points by bilinear interpolation.
+
+    A cell of another drive has a scaled load index, so the quoted load may fall between its points.
+    """
     index_1, index_2, rows = table_values(group)
-    if first not in index_1 or second not in index_2:
-        raise VerilogError(f"{group.kind}: the tables have no point at {first} and {second}")
-    return rows[index_1.index(first)][index_2.index(second)]
+    where = bracket(index_1, first), bracket(index_2, second)
+    if None in where:
+        raise VerilogError(f"{group.kind}: the point at {first} and {second} lies outside the tables")
+    (row, across), (column, down) = where
+    value = 0.0
+    for i, weight_1 in ((row, 1 - across), (row + 1, across)):
+        for j, weight_2 in ((column, 1 - down), (column + 1, down)):
+            if weight_1 * weight_2:
+                value += weight_1 * weight_2 * rows[i][j]
+    return value
 
 
 def value(number):

@@ -594,6 +594,25 @@ def test_static_arcs_invert_for_a_nand_and_split_for_an_xor():
     assert edges(static_arcs(nand)) == [("A", "fall", "rise", 1), ("A", "rise", "fall", 1),
                                         ("B", "fall", "rise", 1), ("B", "rise", "fall", 1)]
     xor = Cell(name="xor", inputs=["A", "B"], outputs=["Y"], functions={"Y": "A ^ B"})
-    groups = [g for g in static_arcs(xor) if g[0].related == "A" and g[0].related_edge == "rise"]
+    groups = [g for g in static_arcs(xor) if g[0].related == "A"]
     assert sorted(g[0].output_edge for g in groups) == ["fall", "rise"]
     assert all(len({arc.output_edge for arc in g}) == 1 for g in groups)
+    assert all({arc.related_edge for arc in g} == {"rise", "fall"} for g in groups)
+
+
+def test_static_arcs_keep_inputs_outside_the_function_in_the_side_states():
+    groups = static_arcs(CELLS["hvs_addcell"])
+    carry = [g for g in groups if g[0].output == "CO"]
+    assert {(dict(arc.side)["START"], dict(arc.side)["VI"]) for g in carry for arc in g} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert {g[0].related for g in carry} == {"A", "B", "CI"}
+    valid = [g for g in groups if g[0].output == "VO" and g[0].related == "START"]
+    assert [len(g) for g in valid] == [8, 8]
+    assert {dict(arc.side)["A"] == dict(arc.side)["B"] for g in valid for arc in g} == {True}
+    assert {dict(arc.side)["CI"] for g in valid for arc in g} == {0, 1}
+
+
+def test_drive_scales_the_load_index():
+    job = sweep.Job(CELLS["hv_buf_x4"], [], None, "", "")
+    assert job.loads == [round(4 * load, 6) for load in sweep.LOADS]
+    assert job.probes[0] == (sweep.SLEWS[2], job.loads[2])
+    assert sweep.Job(CELLS["hv_inv_x1"], [], None, "", "").loads == sweep.LOADS

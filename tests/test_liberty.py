@@ -123,6 +123,28 @@ def test_arcs_of_both_senses_fail():
         text(view(arcs))
 
 
+def test_binate_groups_are_non_unate():
+    both = frozenset({True, False})
+    arcs = [ArcResult(Arc("A", "rise", "Y", "rise"), table(0.3), table(0.05), table(0.16), both),
+            ArcResult(Arc("A", "rise", "Y", "fall"), table(0.2), table(0.04), table(0.1), both)]
+    assert pin(parse(text(view(arcs))), "Y").one("timing").attributes["timing_sense"] == "non_unate"
+
+
+def test_binate_group_beside_a_unate_one_fails():
+    arcs = [ArcResult(Arc("A", "rise", "Y", "rise"), table(0.3), table(0.05), table(0.16), frozenset({True, False})),
+            ArcResult(Arc("A", "fall", "Y", "fall"), table(0.2), table(0.04), table(0.1))]
+    with pytest.raises(LibertyError, match="both senses"):
+        text(view(arcs))
+
+
+def test_two_tables_of_one_output_edge_fail():
+    both = frozenset({True, False})
+    arcs = [ArcResult(Arc("A", "rise", "Y", "rise"), table(0.3), table(0.05), table(0.16), both),
+            ArcResult(Arc("A", "fall", "Y", "rise"), table(0.2), table(0.04), table(0.1), both)]
+    with pytest.raises(LibertyError, match="one output edge"):
+        text(view(arcs))
+
+
 # READER
 def test_truncated_between_groups_fails():
     whole = text()

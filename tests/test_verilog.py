@@ -119,9 +119,16 @@ def test_timing_without_related_pin_fails():
 
 def test_table_without_the_quoted_point_fails():
     text = LIBERTY.replace('index_2 ("0.008, 0.025");\n          values ("0.4, 0.5", "0.6, 0.207")',
-                           'index_2 ("0.008, 0.07");\n          values ("0.4, 0.5", "0.6, 0.207")')
-    with pytest.raises(VerilogError, match="no point at 0.25 and 0.025"):
+                           'index_2 ("0.03, 0.07");\n          values ("0.4, 0.5", "0.6, 0.207")')
+    with pytest.raises(VerilogError, match="at 0.25 and 0.025 lies outside"):
         specify(cell(text), "lib/heavyoxide_tt.lib")
+
+
+def test_quoted_point_between_loads_is_interpolated():
+    # 0.6 + (0.207 - 0.6) * (0.025 - 0.008) / (0.07 - 0.008) = 0.49224
+    text = LIBERTY.replace('index_2 ("0.008, 0.025");\n          values ("0.4, 0.5", "0.6, 0.207")',
+                           'index_2 ("0.008, 0.07");\n          values ("0.4, 0.5", "0.6, 0.207")')
+    assert "(A => Y) = 0.492;" in specify(cell(text), "lib/heavyoxide_tt.lib")
 
 
 def test_unknown_timing_type_fails():

@@ -44,6 +44,7 @@ class Cell:
     leakage: list = field(default_factory=list)       # (when, {pin: value}, prefix events)
     statetable: tuple = None                          # (inputs, internal node, rows)
     state_output: dict = field(default_factory=dict)  # output: internal node
+    drive: float = 1.0                                # scale of the load index
 
     def partner(self, pin):
         for first, second in self.pairs:
@@ -163,20 +164,27 @@ def dynamic_arcs(cell):
 def static_arcs(cell):
     """Arcs of a combinational cell: each input edge to each output, with every side state where it switches it.
 
-    A group holds one output edge, so a binate input gives two groups per input edge.
+    Inputs outside an output's function stay in the side states, because they set inner nodes that load
+    the path (CI moves A to VO of hvs_addcell by 5 % at ss). A unate input gives one group per input edge. A
+    binate input gives one group per output edge, holding both input edges, which Liberty takes as non_unate.
     """
     arcs = []
     for output in cell.outputs:
         for pin in cell.inputs:
+            found = []
             for edge in ("rise", "fall"):
                 before = 0 if edge == "rise" else 1
-                groups = {}
                 for state in cell.side_states({pin: before}):
                     old, new = cell.value(output, state), cell.value(output, dict(state, **{pin: 1 - before}))
                     if old != new:
                         out_edge = "rise" if new else "fall"
-                        groups.setdefault(out_edge, []).append(Arc(pin, edge, output, out_edge, side=side(state, pin)))
-                arcs += [groups[out_edge] for out_edge in sorted(groups)]
+                        found.append(Arc(pin, edge, output, out_edge, side=side(state, pin)))
+            binate = len({arc.related_edge == arc.output_edge for arc in found}) == 2
+            groups = {}
+            for arc in found:
+                key = arc.output_edge if binate else arc.related_edge
+                groups.setdefault(key, []).append(arc)
+            arcs += [groups[key] for key in sorted(groups, reverse=not binate)]
     return arcs
 
 
@@ -251,6 +259,31 @@ CELLS = {
         name="hvd_cvalid", inputs=["C0", "C1"], outputs=["V"], functions={"V": "C0 | C1"},
         leakage=[("!C0 & !C1", {"C0": 0, "C1": 0}, ()), ("C0 & !C1", {"C0": 1, "C1": 0}, ()),
                  ("!C0 & C1", {"C0": 0, "C1": 1}, ())]),
+    "hv_inv_x1": Cell(
+        name="hv_inv_x1", inputs=["A"], outputs=["Y"], functions={"Y": "!A"},
+        leakage=[("!A", {"A": 0}, ()), ("A", {"A": 1}, ())]),
+    "hv_buf_x4": Cell(
+        name="hv_buf_x4", inputs=["A"], outputs=["Y"], functions={"Y": "A"}, drive=4.0,
+        leakage=[("!A", {"A": 0}, ()), ("A", {"A": 1}, ())]),
+    "hv_nand2_x1": Cell(
+        name="hv_nand2_x1", inputs=["A", "B"], outputs=["Y"], functions={"Y": "!(A & B)"},
+        leakage=[("!A & !B", {"A": 0, "B": 0}, ()), ("A & !B", {"A": 1, "B": 0}, ()),
+                 ("A & B", {"A": 1, "B": 1}, ())]),
+    "hv_nand4_x1": Cell(
+        name="hv_nand4_x1", inputs=["A", "B", "C", "D"], outputs=["Y"], functions={"Y": "!(A & B & C & D)"},
+        leakage=[("!A & !B & !C & !D", {"A": 0, "B": 0, "C": 0, "D": 0}, ()),
+                 ("A & B & C & !D", {"A": 1, "B": 1, "C": 1, "D": 0}, ()),
+                 ("A & B & C & D", {"A": 1, "B": 1, "C": 1, "D": 1}, ())]),
+    "hv_nor2_x1": Cell(
+        name="hv_nor2_x1", inputs=["A", "B"], outputs=["Y"], functions={"Y": "!(A | B)"},
+        leakage=[("!A & !B", {"A": 0, "B": 0}, ()), ("A & !B", {"A": 1, "B": 0}, ()),
+                 ("A & B", {"A": 1, "B": 1}, ())]),
+    "hvs_addcell": Cell(
+        name="hvs_addcell", inputs=["A", "B", "CI", "START", "VI"], outputs=["S", "CO", "VO"],
+        functions={"S": "A ^ B ^ CI", "CO": "A & B | A & CI | B & CI", "VO": "!(A ^ B) & START | (A ^ B) & VI"},
+        leakage=[("!A & !B & !CI & !START & !VI", {"A": 0, "B": 0, "CI": 0, "START": 0, "VI": 0}, ()),
+                 ("A & !B & CI & START & !VI", {"A": 1, "B": 0, "CI": 1, "START": 1, "VI": 0}, ()),
+                 ("A & B & !CI & START & VI", {"A": 1, "B": 1, "CI": 0, "START": 1, "VI": 1}, ())]),
     "hvd_celem_a": Cell(
         name="hvd_celem_a", inputs=["A", "B"], outputs=["Z"],
         statetable=("A B", "IQ", ["L - : - : L", "H H : - : H", "H L : - : N"]), state_output={"Z": "IQ"},

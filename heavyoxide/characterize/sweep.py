@@ -22,9 +22,6 @@ DOMINANCE = 0.005          # a side state nowhere slower than another by more th
 PUSHOUT = 1.1              # delay of a late data pin against early data
 
 
-PROBES = [(SLEWS[2], LOADS[2])] + [(s, c) for s in (SLEWS[0], SLEWS[-1]) for c in (LOADS[0], LOADS[-1])]
-
-
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -48,6 +45,7 @@ class ArcResult:
     delay: Table
     slew: Table
     energy: Table
+    senses: frozenset = frozenset()    # related edge equal to output edge, over every arc of the group
 
 
 @dataclass
@@ -67,6 +65,16 @@ class Job:
     decks: int = 0
     transients: int = 0
     seconds: float = 0.0
+
+    @property
+    def loads(self):
+        """The load index, scaled by the cell's drive."""
+        return [round(load * self.cell.drive, 6) for load in LOADS]
+
+    @property
+    def probes(self):
+        loads = self.loads
+        return [(SLEWS[2], loads[2])] + [(s, c) for s in (SLEWS[0], SLEWS[-1]) for c in (loads[0], loads[-1])]
 
     # STIMULI
     def ramp(self, slew_ns):
@@ -148,13 +156,14 @@ class Job:
         A state is dropped when another is at least as slow, within DOMINANCE, at the middle and the four
         corners of the table. Of two states that are alike everywhere the first is kept.
         """
-        found = [self.arc_points(arc, PROBES) for arc in arcs] if len(arcs) > 1 else [{}]
+        probes = self.probes
+        found = [self.arc_points(arc, probes) for arc in arcs] if len(arcs) > 1 else [{}]
         if len(arcs) == 1:
             return arcs, found
-        totals = [sum(delays[p][0] for p in PROBES) for delays in found]
+        totals = [sum(delays[p][0] for p in probes) for delays in found]
 
         def covers(other, index):
-            if not all(found[other][p][0] >= found[index][p][0] - DOMINANCE * abs(found[index][p][0]) for p in PROBES):
+            if not all(found[other][p][0] >= found[index][p][0] - DOMINANCE * abs(found[index][p][0]) for p in probes):
                 return False
             return totals[other] > totals[index] or totals[other] == totals[index] and other < index
 
@@ -163,8 +172,9 @@ class Job:
 
     def arc_table(self, arcs):
         """Delay, slew and energy tables, each point from the side state that is slowest there."""
+        senses = frozenset(arc.related_edge == arc.output_edge for arc in arcs)
         arcs, known = self.candidates(arcs)
-        slews, loads = list(SLEWS), list(LOADS)
+        slews, loads = list(SLEWS), self.loads
         grid = [(s, c) for s in slews for c in loads]
         middles_1 = [((a + b) / 2, loads[2]) for a, b in zip(slews, slews[1:])]
         middles_2 = [(slews[2], (a + b) / 2) for a, b in zip(loads, loads[1:])]
@@ -189,8 +199,8 @@ class Job:
 
         def table(column):
             return Table(slews, loads, [[results[slowest((s, c))][(s, c)][column] for c in loads] for s in slews])
-        middle = (SLEWS[2], LOADS[2])
-        return ArcResult(arcs[slowest(middle)], table(0), table(1), table(2))
+        middle = (SLEWS[2], self.loads[2])
+        return ArcResult(arcs[slowest(middle)], table(0), table(1), table(2), senses)
 
     # CONSTRAINTS
     def constraint_stimulus(self, constraint, related_ns, data_ns, offset_ns, name):
