@@ -1,8 +1,8 @@
 PYTHON ?= python3
 DESIGN ?= hv_demo
-.PHONY: all install views gds lef diffusion lib verilog benches flow update test signoff clean
+.PHONY: all install views gds lef diffusion lib verilog compare benches flow update test signoff clean
 
-all: install views diffusion lib verilog benches flow signoff
+all: install views diffusion lib verilog compare benches flow signoff
 
 # SET-UP: the Python packages of requirements.txt, and the Debian packages of the tools that the build and
 # the tests call (tool:package), each only where its tool is missing; Icarus Verilog runs the routed
@@ -45,6 +45,12 @@ verilog: lib
 	@echo "== make $@ starts at $$(date +%T)"
 	$(PYTHON) -m heavyoxide.verilog
 
+# Static cells beside the kit's nearest cells, from the tt Liberty and the LEF
+compare: lib
+	@echo "== make $@ starts at $$(date +%T)"
+	$(PYTHON) -m heavyoxide.kit_comparison --ours build/lib/heavyoxide_tt.lib --lef-dir build/lef \
+	  --run "make compare, on the Liberty and LEF that make lib and make lef wrote"
+
 # Keeper and charge-sharing deck pieces of the dynamic cells
 benches:
 	@echo "== make $@ starts at $$(date +%T)"
@@ -59,8 +65,9 @@ flow: views lib
 	$(PYTHON) -m heavyoxide.demo build/flow/$(DESIGN)/6_final.v --design $(DESIGN)
 
 # Built LEF, Liberty, models and decks replace the committed ones
-update: views lib verilog benches
+update: views lib verilog compare benches
 	cp build/lef/*.lef lef/
+	cp build/doc/kit_comparison.md doc/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 	rm -f benches/*.sp
@@ -69,7 +76,7 @@ update: views lib verilog benches
 test: install
 	$(PYTHON) -m pytest -q tests
 
-signoff: views lib verilog benches flow
+signoff: views lib verilog compare benches flow
 	@echo "== make $@ starts at $$(date +%T)"
 	signoff run signoff/hvlib.toml
 

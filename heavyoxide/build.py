@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 DRAWN = ["hv_tap", "hv_fill", "hvd_pch", "hvd_carry", "hvd_sum", "hvd_celem_a", "hvd_cvalid", "hvd_and4_domino",
-         "hvd_and8_nora"]
+         "hvd_and8_nora", "hv_inv_x1", "hv_buf_x4", "hv_nand2_x1", "hv_nand4_x1", "hv_nor2_x1", "hvs_addcell"]
 
 
 def generate(name):

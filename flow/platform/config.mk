@@ -18,9 +18,11 @@ export DONT_USE_CELLS = hv_tap hv_fill
 # no tie cells: a netlist for this platform holds no constants
 export SKIP_REPAIR_TIE_FANOUT = 1
 
-# NO BUFFER YET: the resizer's repairs need a buffer cell, and hv_buf_x4 is not drawn yet.
-# They are left out, so the flow places and routes the netlist as it is written.
-export REMOVE_ABC_BUFFERS = 1
+# NO REPAIRS: the resizer would buffer with hv_buf_x4 alone, and the routed block must be the
+# netlist that its bench runs. They are left out, so the flow places and routes it as written.
+# remove_buffers would take out hv_buf_x4 itself; the floorplan's timing repair finds no path to
+# repair in a design without a clock, and leaves the netlist as it is
+export REMOVE_ABC_BUFFERS = 0
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_buffer.tcl

@@ -8,10 +8,10 @@ export SYNTH_NETLIST_FILES = $(HV_DESIGN_DIR)/hv_demo.v
 export VERILOG_FILES = $(HV_DESIGN_DIR)/hv_demo.v
 export SDC_FILE = $(HV_DESIGN_DIR)/hv_demo.sdc
 
-# FLOORPLAN: eight rows of 5.88 um; margins of 10.08 um (21 sites) at the sides and 11.76 um
+# FLOORPLAN: ten rows of 5.88 um; margins of 10.08 um (21 sites) at the sides and 11.76 um
 # (two rows, 28 tracks) at top and bottom, since rows start on whole rows from the die's origin
-export DIE_AREA = 0 0 58.56 70.56
-export CORE_AREA = 10.08 11.76 48.48 58.80
+export DIE_AREA = 0 0 58.56 82.32
+export CORE_AREA = 10.08 11.76 48.48 70.56
 export PLACE_DENSITY = 0.70
 
 # FIXED SEED

@@ -214,6 +214,53 @@ In the keeper and share benches on the extracted cell, the worst glitch of the c
 
 The Liberty gives the cell 0.563 ns from EVAL rising to Y at tt with 25 fF and 0.25 ns of slew, and 0.458 to 0.512 ns from the last V input, the V0 to V3 side being the slower. Its leakage is 3.0 to 3.6 pW at tt.
 
+## Static cells
+
+The glue of the macro and the trees of the completion logic are ordinary static CMOS gates on the same template. Every gate shares one poly column between its nmos and pmos, the output drains are joined on the middle gap track, and the input pads sit on the low or high gap track with the pin straight below or above them. Pins are Metal1 landings on the routing grid.
+
+| cell | function | nmos W (um) | pmos W (um) | width (sites) | pins (column, track) |
+|---|---|---|---|---|---|
+| hv_inv_x1 | Y = ~A | 1.00 | 2.00 | 4 | A (2, 4), Y (1, 6) |
+| hv_nand2_x1 | Y = ~(A & B) | 1.40 in series | 2.00 in parallel | 6 | A (2, 9), B (4, 3), Y (5, 3) |
+| hv_nand4_x1 | Y = ~(A & B & C & D) | 1.40 in series, A at VSS | 2.00 in parallel | 10 | A (2, 9), B (4, 3), C (6, 9), D (8, 3), Y (9, 3) |
+| hv_nor2_x1 | Y = ~(A \| B) | 1.00 in parallel | 2.40 in series, A at VDD | 6 | A (2, 9), B (4, 3), Y (5, 10) |
+| hv_buf_x4 | Y = A | 1.00, then 4 x 1.00 | 2.00, then 4 x 2.00 | 12 | A (2, 9), Y (5, 3) |
+
+A column is counted in sites from the cell's left edge (x = 0.48 um times the column) and a track in Metal1 pitches from its VSS edge (y = 0.42 um times the track). The series stacks take the full nmos band or the full pmos band, and the series node between them has no contact.
+
+hv_buf_x4 drives the EVAL line of a tile. Its load is the foot and precharge gates of eight hvd_carry and eight hvd_sum and the EVAL pin of one hvd_and8_nora, 240 fF by the pin capacitances of the tt Liberty, and the line itself, about 47 um of Metal2 down the tile and eight 38 um Metal3 tracks, which we estimate at 40 fF until the tile is extracted. The output stage is four fingers of the inverter hv_inv_x1, whose gates are joined by a poly bar across the gap under the two output straps. The first stage is one hv_inv_x1, so the buffer's input is no heavier than an inverter's. Its Liberty tables run to 0.8 pF, four times the index of the other cells.
+
+## hvs_addcell
+
+The static start/C_valid adder cell of "Utilising Dynamic Logic for Low Power Consumption in Asynchronous Circuits", section 6, figure 11, and the slice of the static reference tile. S and CO are the sum and carry of A, B and CI. VO passes START where the bit generates or kills (A equals B) and the carry valid VI of the bit below where it propagates, so a chain of VO lines rises behind the carry. The paper's figure is not reproduced in its text, so the circuit below is our own, with the figure's function.
+
+| pin | direction | function | place |
+|---|---|---|---|
+| A, B | input | operands | Metal1, under tracks A (column 46) and B (column 44) |
+| CI | input | carry in | Metal2, carry in column C0I of hvd_carry |
+| START | input | start of an addition, high until the result is taken | Metal1, under track EVAL (column 28) |
+| VI | input | carry valid of the bit below | Metal2, carry in column C1I |
+| S | output | A ^ B ^ CI | Metal1, under track S (column 19) |
+| CO | output | majority of A, B and CI | Metal2, carry out column C0O |
+| VO | output | START where A equals B, else VI | Metal2, carry out column C1O |
+| VDD, VSS | supply | 3.3 V | Metal1 rails |
+
+The ripple pins sit on the four carry columns of hvd_carry (Slice template, section Carry columns), CO and CI on the C0 pair and VO and VI on the C1 pair, so the tiler runs both chains as it runs the dual-rail carry. A, B, S and START land under the Metal3 tracks of the dynamic slice's A, B, S and EVAL.
+
+| stage | function | nmos W (um) | pmos W (um) |
+|---|---|---|---|
+| k | NOR2 of A and B | 1.00 | 2.40 in series |
+| P | AOI21, ~(A & B \| k), so A ^ B | 1.40 in series, 1.00 | 2.40 |
+| X | inverter of P, so A equals B | 1.00 | 2.00 |
+| u | NOR2 of X and CI | 1.00 | 2.40 in series |
+| CO | NOR2 of k and u | 1.00 | 2.40 in series |
+| SN | AOI21, ~(X & CI \| u) | 1.40 in series, 1.00 | 2.40 |
+| S | inverter of SN | 1.00 | 2.00 |
+| VN | AOI22, ~(X & START \| P & VI) | 1.40 in series | 2.40 |
+| VO | inverter of VN | 1.00 | 2.00 |
+
+The carry needs no inverter of CI. u is high only when the bit propagates and CI is low, and k only when it kills, so CO = ~(k \| u). The sum reuses u, since SN = ~(X & CI \| u) is the complement of P ^ CI. The cell holds 38 devices in 50 sites (24.00 um). k, X and P leave the half adder at the right end on three Metal1 lanes over the pmos straps, which are capped at two contacts for them, and cross each VDD strap on a short piece of Metal2.
+
 ## hv_tap
 
 The tap cell ties the NWell to VDD and the substrate to VSS and holds no device. It is 1.92 um wide, so its NWell tie lies NW.e1 inside the well at either end of a row. Each tie fills its band with a column of contacts strapped to its rail. The substrate tie has its own pSD. pSD covers the upper half of the tap like any other cell, with a hole pSD.d1 wider than the NWell tie on every side. One hv_tap stands at each end of every row.

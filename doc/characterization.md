@@ -31,11 +31,11 @@ Where several states of the other inputs let an arc switch, every state is first
 | hvd_and4_domino | EVAL to Y rising and falling, A, B, C and D to Y rising |
 | hvd_and8_nora | EVAL to Y rising and falling, V0 to V7 to Y rising |
 
-The dynamic cells get arcs from EVAL (rising evaluation, falling precharge) and a rising arc from every input that may rise while EVAL is high and is not half of a rail pair. The arcs of hvd_celem_a set up their state first: A falls from Z high with B high and, after B has fallen, with B low, and B rises after A has risen with B low. Its Liberty gives the state as a statetable. A static cell such as hvd_cvalid gets an arc from each input edge to each output, with every state of the other inputs in which that edge switches the output.
+The dynamic cells get arcs from EVAL (rising evaluation, falling precharge) and a rising arc from every input that may rise while EVAL is high and is not half of a rail pair. The arcs of hvd_celem_a set up their state first: A falls from Z high with B high and, after B has fallen, with B low, and B rises after A has risen with B low. Its Liberty gives the state as a statetable. A static cell such as hvd_cvalid gets an arc from each input edge to each output, with every state of the other inputs in which that edge switches the output. Inputs that the output's function does not name stay in the side states, because they set inner nodes that load the path. Holding CI low made A to VO of hvs_addcell 5.2 % faster at ss than signoff's slowest side state, which has CI high. An input that switches an output both ways, such as A into S of hvs_addcell, is binate. Its arcs are grouped by output edge, each group holding both input edges, and Liberty gives the pin one non_unate timing group whose rise and fall tables are the slowest of the two input edges at each point.
 
 A dynamic arc starts in precharge and raises EVAL before the measured edge, so the EVAL fall arcs are measured from an output that has evaluated. Each set-up step waits 3 ns plus 40 ns per pF of load, the same allowance per pF as the measured edge gets, and the arc fails if its output is not within 10 % of VDD of its starting level when the edge comes. The step had been a fixed 3 ns. hvd_and8_nora drives its output from two series pmos and at ss reached only 1.9 to 2.6 V on 200 fF before EVAL fell, which the characteriser caught as a fall with no crossing of 80 %. The other domino cells had also not quite settled on 200 fF at ss, so their EVAL fall arcs at that load were measured short and with part of the charging in the energy (Results, section What the set-up step moved).
 
-Each output pin carries max_capacitance, the largest load of its tables (200 fF), and the library carries default_max_transition, the largest input slew (1.5 ns), so a flow holds every net to the range that was characterised.
+hv_buf_x4 drives the EVAL line of a tile, so its load index is four times the others (8 to 800 fF). Each output pin carries max_capacitance, the largest load of its tables (200 fF, 800 fF for hv_buf_x4), and the library carries default_max_transition, the largest input slew (1.5 ns), so a flow holds every net to the range that was characterised.
 
 ## Capacitance and leakage
 
@@ -55,7 +55,7 @@ signoff does not simulate these constraints. With `precharge = "!EVAL"` the inpu
 
 ## Verilog delays
 
-Each specify path delay is the tt table's value at an input slew of 0.25 ns and a load of 25 fF, rise first and fall second, and a rising-only arc gives one value for both. Each $setup and $hold limit is the middle of its tt table, per data edge. These two checks take no negative limit, so a negative middle is raised to zero, and a check whose whole table is negative never binds and is left out with a comment (the hold of A falling and the setup of A falling in hvd_pch). Liberty keeps the measured values. signoff's liberty check holds every delay and limit to its table's range.
+Each specify path delay is the tt table's value at an input slew of 0.25 ns and a load of 25 fF, interpolated where the load index of hv_buf_x4 has no point there, rise first and fall second, and a rising-only arc gives one value for both. Each $setup and $hold limit is the middle of its tt table, per data edge. These two checks take no negative limit, so a negative middle is raised to zero, and a check whose whole table is negative never binds and is left out with a comment (the hold of A falling and the setup of A falling in hvd_pch). Liberty keeps the measured values. signoff's liberty check holds every delay and limit to its table's range.
 
 $setup and $hold watch only the edges of EVAL, while a footed cell needs its data stable for the whole of evaluate. Each data pin therefore also gets one $nochange per data edge, whose window runs from the setup before EVAL rises to the hold after it falls, with the signed middles of the two tables as its offsets. signoff does not judge $nochange, so our tests of the specify writer do.
 

@@ -26,22 +26,22 @@ Each logic step is judged against both the Verilog model and Liberty's function.
 
 ## Routed block
 
-hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block). signoff's routed check found every drawn row cell in the block as now drawn, no violation in the kit's KLayout deck, and 210 devices matching in lvs.
+hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block), now with the five static gates and two hvs_addcell. signoff's routed check found all fifteen drawn row cells in the block as now drawn, no violation in the kit's KLayout deck, and 318 devices matching in lvs. The figures are from the flow run of this landing's working tree before its commit, which `make flow` repeats in CI.
 
 | figure | value | hand check |
 |---|---|---|
-| die | 58.56 by 70.56 um, 4,132 um2 | |
-| core | 38.40 by 47.04 um, 1,806.3 um2, 8 rows of 80 sites | 80 x 0.48 by 8 x 5.88 |
-| logic cells | 17 instances, 1,089.4 um2 | 4 x 90.32 + 4 x 84.67 + 3 x 28.22 + 4 x 22.58 + 45.16 + 169.34 = 1,089.4 |
-| taps | 23 hv_tap, 259.7 um2 | 23 x 11.29 |
-| fill | 162 hv_fill, 457.2 um2 | 162 x 2.82; cells, taps and fill together give the core's 1,806.3 |
-| utilisation | 60.3 % logic, 74.7 % with taps | |
-| devices in lvs | 210 | 4 x 18 + 4 x 14 + 2 x 6 + 8 + 4 x 6 + 9 + 29 |
+| die | 58.56 by 82.32 um, 4,821 um2 | |
+| core | 38.40 by 58.80 um, 2,257.9 um2, 10 rows of 80 sites | 80 x 0.48 by 10 x 5.88 |
+| logic cells | 25 instances, 1,495.9 um2 | 4 x 90.32 + 4 x 84.67 + 2 x 28.22 + 28.22 + 4 x 22.58 + 45.16 + 169.34 + 33.87 + 2 x 16.93 + 16.93 + 28.22 + 11.29 + 2 x 141.12 = 1,495.9 |
+| taps | 28 hv_tap, 316.1 um2 | 28 x 11.29 |
+| fill | 158 hv_fill, 445.9 um2 | 158 x 2.82; cells, taps and fill together give the core's 2,257.9 |
+| utilisation | 66.3 % logic, 80.3 % with taps | |
+| devices in lvs | 318 | 210 of the dynamic adder + 10 + 2 x 4 + 4 + 8 + 2 + 2 x 38 |
 | widest row between two taps | 34.56 um of 37.92 um | 38.40 - 2 x 1.92, in the rows with end taps only |
 | bench on the routed netlist | 1,540 cases, 0 errors | |
-| flow, tap check and bench wall time | 130 s on two cores | |
+| flow, tap check and bench wall time | 118 s on eight cores, with nothing else running | |
 
-The routing used Metal2 to Metal5 with no violation left by the detailed router and no antenna violation in its check. Against the Liberty's limits of 1.5 ns and 200 fF, the flow counted no slew or capacitance violation. The worst net is EVAL, which hvd_celem_a drives into eleven dynamic cells: 140 fF and a slew of 0.84 ns at tt, in an OpenROAD run on the routed database of 7295be8 with the flow's global-route estimate, which was not repeated here. An EVAL driver waits for hv_buf_x4.
+The routing used Metal2 to Metal5 with no violation left by the detailed router and no antenna violation in its check. Against the Liberty's limits of 1.5 ns and 200 fF, the flow counted no slew or capacitance violation. Before this landing the worst net was EVAL, which hvd_celem_a drove into eleven dynamic cells: 140 fF and a slew of 0.84 ns at tt, in an OpenROAD run on the routed database of 7295be8 with the flow's global-route estimate. hv_buf_x4 now drives it. The net's load and slew with the buffer were not measured again.
 
 | fault | caught by | what the check saw |
 |---|---|---|
@@ -108,6 +108,27 @@ The C0 rail of hvd_carry is within 2 ps of the C1 rail. Its precharge is slow be
 | hvd_and8_nora | 169.34 | 3.26 | 373 | 13.0 | |
 
 Leakage is the mean of three states, from lib/ as committed in 9729224, where the earlier cells' leakage is that of 1080458. The last column is the Liberty of 44fce1f, characterised with `rshunt=1e12`, whose figures were the shunt's current. The ss corner runs at 125 C, where the devices leak a hundred times more than at 25 C. The hand check of hvd_cvalid with both inputs low gives 1.19 pW from the off currents of MN0, MN1 and MPOUT, and the Liberty 1.19 pW (Characterisation, section Cross-check). signoff's figures for wiring were 0.27 fF for hv_tap, 0.16 fF for hv_fill, 3.36 fF for hvd_pch, 14.31 fF for hvd_carry, 13.47 fF for hvd_sum, 4.19 fF for hvd_celem_a, 2.81 fF for hvd_cvalid, 4.49 fF for hvd_and4_domino and 18.72 fF for hvd_and8_nora. Each output pin's max_capacitance is 200 fF and the library's default_max_transition 1.5 ns, the edges of the tables.
+
+## Our cells beside the kit's
+
+doc/kit_comparison.md sets each static cell beside the kit's nearest cell, ours from the tt Liberty at 3.3 V and the kit's from its typical 1.2 V Liberty. In the committed tables ours take 2.07 to 2.59 times the kit's area and 1.57 to 2.29 times its delay at a fanout of four, with 1.6 to 2.3 times its input capacitance and 10 to 14 times its internal energy per transition, which the supply alone raises 7.6 times (3.3 squared over 1.2 squared). They leak about a hundredth as much. The kit has no full adder, so hvs_addcell stands alone.
+
+One ratio, the fanout-of-four delay of hv_inv_x1 over sg13g2_inv_1 (2.29), was worked by hand from the two Liberty files at the slew that the script settled on. Each delay is the bilinear interpolation between the four table entries around the point, with weights u along the slew index and v along the load index.
+
+| figure | hv_inv_x1 | sg13g2_inv_1 |
+|---|---|---|
+| capacitance of A | 5.799 fF | 2.867 fF |
+| load, four times that | 23.20 fF | 11.47 fF |
+| settled input slew | 0.1348 ns | 0.0534 ns |
+| table cell, slews | 0.1 to 0.25 ns, u = 0.232 | 0.0186 to 0.0966 ns, u = 0.446 |
+| table cell, loads | 8 to 25 fF, v = 0.894 | 1 to 23.4 fF, v = 0.467 |
+| cell_rise corners | 83.9, 124.2, 153.0, 207.1 ps | 20.6, 39.8, 84.9, 127.4 ps |
+| cell_rise | 0.081 x 83.9 + 0.025 x 124.2 + 0.687 x 153.0 + 0.207 x 207.1 = 157.9 ps | 0.295 x 20.6 + 0.238 x 39.8 + 0.259 x 84.9 + 0.209 x 127.4 = 64.1 ps |
+| cell_fall corners | 65.0, 80.5, 121.5, 157.7 ps | 19.9, 39.7, 72.1, 117.9 ps |
+| cell_fall | 123.4 ps | 58.6 ps |
+| delay, mean of rise and fall | 140.7 ps | 61.3 ps |
+
+The corners are listed as (low slew, low load), (high slew, low load), (low slew, high load), (high slew, high load). The ratio by hand is 140.7 / 61.3 = 2.29, as in the document. At the settled slews the tables' own rise_transition and fall_transition average back to the same slew, which is how the slew was found.
 
 ## What the set-up step moved
 
