@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .liberty import LibertyError, parse, table_values
+from .liberty import LibertyError, lookup, parse, table_values
 from .rules import KIT
 
 GENERATOR = "heavyoxide/kit_comparison.py"
@@ -151,24 +151,7 @@ class Table:
         return self.slews[0] <= slew <= self.slews[-1] and self.loads[0] <= load <= self.loads[-1]
 
     def at(self, slew, load):
-        """Bilinear in the index, linear beyond its ends."""
-        row, row_weight = segment(self.slews, slew)
-        column, column_weight = segment(self.loads, load)
-
-        def line(i):
-            values = self.values[i]
-            return values[column] + column_weight * (values[min(column + 1, len(values) - 1)] - values[column])
-
-        return line(row) + row_weight * (line(min(row + 1, len(self.values) - 1)) - line(row))
-
-
-def segment(index, x):
-    if len(index) == 1:
-        return 0, 0.0
-    i = 0
-    while i < len(index) - 2 and x > index[i + 1]:
-        i += 1
-    return i, (x - index[i]) / (index[i + 1] - index[i])
+        return lookup(self.slews, self.loads, self.values, slew, load)
 
 
 def table(library, group, where):

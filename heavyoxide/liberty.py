@@ -244,6 +244,30 @@ def parse(text):
     return library
 
 
+def segment(index, x):
+    """(position, weight of the next entry) of x in a rising index; an entry of the index itself weighs 0."""
+    if x in index:
+        return index.index(x), 0.0
+    i = 0
+    while i < len(index) - 2 and x > index[i + 1]:
+        i += 1
+    if len(index) == 1:
+        return 0, 0.0
+    return i, (x - index[i]) / (index[i + 1] - index[i])
+
+
+def lookup(index_1, index_2, rows, first, second):
+    """A table at one point: bilinear between its entries, linear beyond its ends, exact on its grid."""
+    row, across = segment(index_1, first)
+    column, down = segment(index_2, second)
+
+    def line(i):
+        values = rows[i]
+        return values[column] + down * (values[min(column + 1, len(values) - 1)] - values[column])
+
+    return line(row) + across * (line(min(row + 1, len(rows) - 1)) - line(row))
+
+
 def table_values(group):
     """index_1, index_2 and values of a table group, as floats."""
     def floats(entry):

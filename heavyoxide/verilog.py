@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from .liberty import LibertyError, parse, table_values
+from .liberty import LibertyError, lookup, parse, table_values
 
 LIBERTY = "build/lib/heavyoxide_tt.lib"
 SLEW, LOAD = 0.25, 0.025    # ns and pF: the point of the tables that the specify block quotes
@@ -14,32 +14,15 @@ class VerilogError(Exception):
     pass
 
 
-def bracket(index, value):
-    """(lower position, weight of the upper one) of value in an index; outside it is an error."""
-    if not index[0] - 1e-12 <= value <= index[-1] + 1e-12:
-        return None
-    if value in index:
-        return index.index(value), 0.0
-    upper = next(i for i, x in enumerate(index) if x > value)
-    return upper - 1, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
-
-
 def point(group, first, second):
     """The table at one slew and load, between grid points by bilinear interpolation.
 
     A cell of another drive has a scaled load index, so the quoted load may fall between its points.
     """
     index_1, index_2, rows = table_values(group)
-    where = bracket(index_1, first), bracket(index_2, second)
-    if None in where:
+    if not (index_1[0] <= first <= index_1[-1] and index_2[0] <= second <= index_2[-1]):
         raise VerilogError(f"{group.kind}: the point at {first} and {second} lies outside the tables")
-    (row, across), (column, down) = where
-    value = 0.0
-    for i, weight_1 in ((row, 1 - across), (row + 1, across)):
-        for j, weight_2 in ((column, 1 - down), (column + 1, down)):
-            if weight_1 * weight_2:
-                value += weight_1 * weight_2 * rows[i][j]
-    return value
+    return lookup(index_1, index_2, rows, first, second)
 
 
 def value(number):

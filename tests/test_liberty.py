@@ -293,3 +293,21 @@ def test_discharged_stack_capacitance_agrees_with_the_range(root, tmp_path):
     assert found["cap_history"] * 1e15 == pytest.approx(high, rel=CAP_BAND)
     assert found["cap_op"] * 1e15 == pytest.approx(nominal, rel=CAP_BAND)
 
+
+
+# LOOKUP
+def test_lookup_is_exact_on_the_grid_and_bilinear_between():
+    from heavyoxide.liberty import lookup
+    rows = [[0.1, 0.3], [0.5, 0.9]]
+    assert lookup([1.0, 2.0], [10.0, 20.0], rows, 2.0, 20.0) == 0.9
+    assert lookup([1.0, 2.0], [10.0, 20.0], rows, 1.0, 10.0) == 0.1
+    # (0.1 + 0.3 + 0.5 + 0.9) / 4 at the middle
+    assert lookup([1.0, 2.0], [10.0, 20.0], rows, 1.5, 15.0) == pytest.approx(0.45)
+
+
+def test_lookup_extends_linearly_beyond_the_index():
+    from heavyoxide.liberty import lookup
+    rows = [[0.1, 0.3], [0.5, 0.9]]
+    # along the slew row at load 10: 0.1 + (3 - 1) * 0.4
+    assert lookup([1.0, 2.0], [10.0, 20.0], rows, 3.0, 10.0) == pytest.approx(0.9)
+    assert lookup([1.0, 2.0], [10.0, 20.0], rows, 1.0, 5.0) == pytest.approx(0.0)
