@@ -1,14 +1,14 @@
 # Results
 
-This landing measures CI on eight and on two cores and projects it over the whole library of the revised plan, without adder32_static (sections CI wall time, CI cost and CI budget). Its CI runs, of 59c678d, 2517a4d and 94281d8 on all eight cores of the machine and of 723db73 restricted with taskset to two of them, on clean clones with an empty HOME and shared/ beside them, give those sections and the section Sign-off. No cell, Liberty table, bench deck or judged limit changed, and the runs gave the same verdict and the same figures to the last digit. The keeper and share runs before and after their cut into pieces are from 8e22d8d and a384687. The rest of this note is from the CI run of commit e527edc on two cores, which gave the figures of the cells at that landing; the Liberty files of e527edc are those of 9729224 to the last digit. No simulation sets `rshunt` (Characterisation). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record.
+This landing adds the six static cells (hv_inv_x1, hv_buf_x4, hv_nand2_x1, hv_nand4_x1, hv_nor2_x1 and hvs_addcell), puts them into hv_demo, and sets them beside the kit's own cells (section Our cells beside the kit's). The section Sign-off, the static cells' rows of the other sections and the column of 4cf5af8 in CI wall time and CI cost are from the CI run of 4cf5af8 on all eight cores of the machine, on a clean clone with an empty HOME and shared/ beside it. The Liberty of the nine earlier cells and the committed views of every cell were rebuilt equal to the last digit in that run. The runs of 59c678d, 2517a4d, 94281d8 and 723db73 measured CI for the nine drawn cells and gave the projection of section CI budget. The keeper and share runs before and after their cut into pieces are from 8e22d8d and a384687. The figures of the nine earlier cells are from the CI run of commit e527edc on two cores; the Liberty files of e527edc are those of 9729224 to the last digit. No simulation sets `rshunt` (Characterisation). The sections What the set-up step moved and What the repair moved are from the runs of 9729224 and 1080458 and are kept as a record.
 
 ## Sign-off
 
-The verdict line of `signoff run signoff/hvlib.toml` in the CI runs of 59c678d, 723db73, 2517a4d and 94281d8, on clean clones with shared/ beside them, was:
+The verdict line of `signoff run signoff/hvlib.toml` in the CI run of 4cf5af8 was:
 
-    SIGNOFF OPEN hvlib (not signed off): 2 passed; open: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, spec, faults; not applicable: goals
+    SIGNOFF OPEN hvlib (not signed off): 4 passed; open: drc, lvs, pex, lef, original, logic, liberty, arcs, spec, faults; not applicable: goals
 
-lock passed, and rebuilt passed with 40 committed views equal to the rebuilt ones, among them the 18 bench pieces. adder32_static has left the library's cells, so no check lists it. Every other check is open only for what is not built yet, each with its row in signoff/pending. spec passed keeper_hold and charge_share at every corner, with charge_share at 9.158 % of VDD and keeper_hold at 0.0135 %. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults). The table below and the figures of the following sections are those of e527edc, which no later landing changed.
+lock, rebuilt, routed and abutment passed. rebuilt held 53 committed views equal to the rebuilt ones, among them the three Liberty files, the fifteen Verilog models, the 18 bench pieces and doc/kit_comparison.md. routed found every drawn row cell in hv_demo (section Routed block), and abutment passed on 465 side-by-side junctions in 26 rows, with the fifteen drawn cells meeting themselves and each other in every flip. Every other check is open only for the three blocks, which are not built yet, each with its rows in signoff/pending. spec passed keeper_hold and charge_share at every corner, with charge_share at 9.158 % of VDD and keeper_hold at 0.0135 %. faults caught five of its six entries and is open for keeper_contact_hold, a listed miss whose runs give no value (Keeper and charge-sharing benches, section Faults). The rows of the nine earlier cells are those of e527edc, which no later landing changed.
 
 | cell | drc | lvs | pex | lef | original | logic (tt, ss, ff) | liberty | arcs |
 |---|---|---|---|---|---|---|---|---|
@@ -21,12 +21,18 @@ lock passed, and rebuilt passed with 40 committed views equal to the rebuilt one
 | hvd_cvalid | pass | pass, 6 devices | pass | pass | pass | pass, 10 steps | pass | pass |
 | hvd_and4_domino | pass | pass, 9 devices | pass | pass | pass | pass, 53 steps | pass | pass |
 | hvd_and8_nora | pass | pass, 29 devices | pass | pass | pass | pass, 555 steps | pass | pass |
+| hv_inv_x1 | pass | pass, 2 devices | pass | pass | pass | pass, 3 steps | pass | pass, 27 items |
+| hv_buf_x4 | pass | pass, 10 devices | pass | pass | pass | pass, 3 steps | pass | pass, 27 items |
+| hv_nand2_x1 | pass | pass, 4 devices | pass | pass | pass | pass, 10 steps | pass | pass, 44 items |
+| hv_nand4_x1 | pass | pass, 8 devices | pass | pass | pass | pass, 29 steps | pass | pass, 73 items |
+| hv_nor2_x1 | pass | pass, 4 devices | pass | pass | pass | pass, 10 steps | pass | pass, 44 items |
+| hvs_addcell | pass | pass, 38 devices | pass | pass | pass | pass, 175 steps per output | pass | pass, 153 items |
 
-Each logic step is judged against both the Verilog model and Liberty's function. Abutment passed on 171 side-by-side junctions in 17 rows of 5.88 um, with the nine drawn cells meeting themselves and each other in every flip. rebuilt held 24 committed views equal to the rebuilt ones, among them the three Liberty files, the nine Verilog models and the two bench decks.
+Each logic step is judged against both the Verilog model and Liberty's function. The arcs check simulated 783 items, all that the leaf cells have, and every one passed. signoff's figures for the wiring of the static cells were 1.25 fF for hv_inv_x1, 4.47 fF for hv_buf_x4, 2.22 fF for hv_nand2_x1, 3.94 fF for hv_nand4_x1, 2.11 fF for hv_nor2_x1 and 28.27 fF for hvs_addcell.
 
 ## Routed block
 
-hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block), now with the five static gates and two hvs_addcell. signoff's routed check found all fifteen drawn row cells in the block as now drawn, no violation in the kit's KLayout deck, and 318 devices matching in lvs. The figures are from the flow run of this landing's working tree before its commit, which `make flow` repeats in CI.
+hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Routed block), now with the five static gates and two hvs_addcell. signoff's routed check found all fifteen drawn row cells in the block as now drawn, no violation in the kit's KLayout deck, and 318 devices matching in lvs. The figures are from a flow run of the working tree before the commit of 4cf5af8. The CI run of 4cf5af8 placed the same 28 taps in 10 rows, routed the block, and ran the bench on it with 0 errors, and its routed check matched 318 devices.
 
 | figure | value | hand check |
 |---|---|---|
@@ -39,7 +45,7 @@ hv_demo, placed and routed by OpenROAD-flow-scripts on the hvSite platform (Rout
 | devices in lvs | 318 | 210 of the dynamic adder + 10 + 2 x 4 + 4 + 8 + 2 + 2 x 38 |
 | widest row between two taps | 34.56 um of 37.92 um | 38.40 - 2 x 1.92, in the rows with end taps only |
 | bench on the routed netlist | 1,540 cases, 0 errors | |
-| flow, tap check and bench wall time | 118 s on eight cores, with nothing else running | |
+| flow, tap check and bench wall time | 132 s on eight cores, in the CI run of 4cf5af8 | |
 
 The routing used Metal2 to Metal5 with no violation left by the detailed router and no antenna violation in its check. Against the Liberty's limits of 1.5 ns and 200 fF, the flow counted no slew or capacitance violation. Before this landing the worst net was EVAL, which hvd_celem_a drove into eleven dynamic cells: 140 fF and a slew of 0.84 ns at tt, in an OpenROAD run on the routed database of 7295be8 with the flow's global-route estimate. hv_buf_x4 now drives it. The net's load and slew with the buffer were not measured again.
 
@@ -54,7 +60,7 @@ The routing used Metal2 to Metal5 with no violation left by the detailed router 
 
 ## Liberty against signoff's ngspice runs
 
-The arcs check simulated 415 items of the seven characterised cells at three corners. All passed. The largest difference in delay from signoff's own runs is now 1.6 % (hvd_carry tt, EVAL to C0O falling, 600 ps, 2 fF: 566.9 ps against 459.7 to 558.2 ps over the side states), and every other is within 0.3 %. The three precharge delays at ss and 200 fF that were 3.7 to 4.0 % off in the runs of 1080458 now agree with signoff's.
+The arcs check of e527edc simulated 415 items of the seven characterised dynamic and completion cells at three corners. All passed. That of 4cf5af8 simulated 368 more for the static cells, and all passed. Their largest difference in delay is 4.6 % (hvs_addcell ff, B to VO rising, 250 ps, 70 fF: 635.2 ps in Liberty against 476.8 to 607.4 ps over signoff's side states), with the table above signoff's slowest state, close to the 5 % that the check allows. Why the characteriser's run of the same state is slower there was not examined. The other static arcs are within 3.9 %. For the seven earlier cells the largest difference in delay from signoff's own runs is 1.6 % (hvd_carry tt, EVAL to C0O falling, 600 ps, 2 fF: 566.9 ps against 459.7 to 558.2 ps over the side states), and every other is within 0.3 %. The three precharge delays at ss and 200 fF that were 3.7 to 4.0 % off in the runs of 1080458 now agree with signoff's.
 
 | item | Liberty of 1080458 | Liberty now | signoff's ngspice |
 |---|---|---|---|
@@ -93,6 +99,29 @@ Delays at an input slew of 0.25 ns and a load of 25 fF, from lib/:
 | hvd_and8_nora | EVAL to Y rising | 563 | 889 | 386 |
 | hvd_and8_nora | EVAL to Y falling | 269 | 363 | 219 |
 
+The static cells, at the same slew and load (for hv_buf_x4, interpolated between its loads of 8 and 32 fF):
+
+| cell | arc | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|---|
+| hv_inv_x1 | A to Y rising | 207 | 269 | 169 |
+| hv_inv_x1 | A to Y falling | 158 | 213 | 123 |
+| hv_buf_x4 | A to Y rising | 215 | 292 | 171 |
+| hv_buf_x4 | A to Y falling | 252 | 336 | 205 |
+| hv_nand2_x1 | A to Y rising | 227 | 299 | 185 |
+| hv_nand2_x1 | A to Y falling | 148 | 223 | 107 |
+| hv_nand4_x1 | A to Y rising | 255 | 344 | 204 |
+| hv_nand4_x1 | B to Y falling | 237 | 383 | 165 |
+| hv_nor2_x1 | B to Y rising | 276 | 385 | 217 |
+| hv_nor2_x1 | A to Y falling | 177 | 236 | 139 |
+| hvs_addcell | CI to CO rising | 343 | 514 | 244 |
+| hvs_addcell | CI to CO falling | 363 | 507 | 287 |
+| hvs_addcell | CI to S rising | 453 | 650 | 348 |
+| hvs_addcell | A to S rising | 861 | 1294 | 625 |
+| hvs_addcell | VI to VO rising | 270 | 411 | 193 |
+| hvs_addcell | START to VO falling | 319 | 437 | 256 |
+
+A rising CI reaches CO of hvs_addcell in 343 ps at tt, close to the 299 ps from C1I to C1O of hvd_carry, because the static carry passes only two gates per bit (u, then CO). A to S passes six and is the slowest arc of the library. The arcs into S from A, B and CI and into VO from A and B are non_unate, each table the slower of the two input edges at each point. The first characterisation held the inputs outside an output's function low, and signoff's arcs check then found A to VO and B to VO rising at ss 5.2 % and 5.7 % faster in Liberty than its slowest side state, which has CI high (Characterisation). With every input in the side states the cell's 153 arcs items pass.
+
 The C0 rail of hvd_carry is within 2 ps of the C1 rail. Its precharge is slow because its output nmos is 0.60 um wide (Cells, section Sizing of the central cells). The hand-written decks of tests/cases/ gave, on the schematic of hvd_pch at tt, 222 ps and 339 ps for EVAL to Y rising and falling against 213 ps and 321 ps in Liberty, and a setup of A rising of 30 ps and a hold of -85 ps against 31 ps and -78 ps.
 
 | cell | area (um2) | leakage tt (pW) | leakage ss (pW) | leakage ff (pW) | with the shunt: tt, ss, ff (pW) |
@@ -106,12 +135,18 @@ The C0 rail of hvd_carry is within 2 ps of the C1 rail. Its precharge is slow be
 | hvd_cvalid | 22.58 | 0.894 | 119 | 2.21 | 190, 275, 227 |
 | hvd_and4_domino | 45.16 | 1.02 | 133 | 4.02 | 253, 341, 304 |
 | hvd_and8_nora | 169.34 | 3.26 | 373 | 13.0 | |
+| hv_inv_x1 | 11.29 | 0.554 | 66.6 | 1.98 | |
+| hv_buf_x4 | 33.87 | 2.75 | 331 | 9.90 | |
+| hv_nand2_x1 | 16.93 | 0.693 | 85.8 | 2.63 | |
+| hv_nand4_x1 | 28.22 | 1.15 | 155 | 5.25 | |
+| hv_nor2_x1 | 16.93 | 0.588 | 105 | 1.73 | |
+| hvs_addcell | 141.12 | 6.60 | 900 | 19.6 | |
 
-Leakage is the mean of three states, from lib/ as committed in 9729224, where the earlier cells' leakage is that of 1080458. The last column is the Liberty of 44fce1f, characterised with `rshunt=1e12`, whose figures were the shunt's current. The ss corner runs at 125 C, where the devices leak a hundred times more than at 25 C. The hand check of hvd_cvalid with both inputs low gives 1.19 pW from the off currents of MN0, MN1 and MPOUT, and the Liberty 1.19 pW (Characterisation, section Cross-check). signoff's figures for wiring were 0.27 fF for hv_tap, 0.16 fF for hv_fill, 3.36 fF for hvd_pch, 14.31 fF for hvd_carry, 13.47 fF for hvd_sum, 4.19 fF for hvd_celem_a, 2.81 fF for hvd_cvalid, 4.49 fF for hvd_and4_domino and 18.72 fF for hvd_and8_nora. Each output pin's max_capacitance is 200 fF and the library's default_max_transition 1.5 ns, the edges of the tables.
+Leakage is the mean of three states (two for hv_inv_x1 and hv_buf_x4), from lib/ as committed in 9729224, where the earlier cells' leakage is that of 1080458, and for the static cells from lib/ of this landing. The last column is the Liberty of 44fce1f, characterised with `rshunt=1e12`, whose figures were the shunt's current. The ss corner runs at 125 C, where the devices leak a hundred times more than at 25 C. The hand check of hvd_cvalid with both inputs low gives 1.19 pW from the off currents of MN0, MN1 and MPOUT, and the Liberty 1.19 pW (Characterisation, section Cross-check). signoff's figures for wiring were 0.27 fF for hv_tap, 0.16 fF for hv_fill, 3.36 fF for hvd_pch, 14.31 fF for hvd_carry, 13.47 fF for hvd_sum, 4.19 fF for hvd_celem_a, 2.81 fF for hvd_cvalid, 4.49 fF for hvd_and4_domino and 18.72 fF for hvd_and8_nora. Each output pin's max_capacitance is 200 fF and the library's default_max_transition 1.5 ns, the edges of the tables.
 
 ## Our cells beside the kit's
 
-doc/kit_comparison.md sets each static cell beside the kit's nearest cell, ours from the tt Liberty at 3.3 V and the kit's from its typical 1.2 V Liberty. In the committed tables ours take 2.07 to 2.59 times the kit's area and 1.57 to 2.29 times its delay at a fanout of four, with 1.6 to 2.3 times its input capacitance and 10 to 14 times its internal energy per transition, which the supply alone raises 7.6 times (3.3 squared over 1.2 squared). They leak about a hundredth as much. The kit has no full adder, so hvs_addcell stands alone.
+doc/kit_comparison.md sets each static cell beside the kit's nearest cell, ours from the tt Liberty at 3.3 V and the kit's from its typical 1.2 V Liberty. `make compare` writes it from the Liberty and LEF that the same make run built, and names their sha256. The CI run of 4cf5af8 wrote it equal to the committed document, which the rebuilt check holds. In the committed tables ours take 2.07 to 2.59 times the kit's area and 1.57 to 2.29 times its delay at a fanout of four, with 1.6 to 2.3 times its input capacitance and 10 to 14 times its internal energy per transition, which the supply alone raises 7.6 times (3.3 squared over 1.2 squared). They leak about a hundredth as much. The kit has no full adder, so hvs_addcell stands alone.
 
 One ratio, the fanout-of-four delay of hv_inv_x1 over sg13g2_inv_1 (2.29), was worked by hand from the two Liberty files at the slew that the script settled on. Each delay is the bilinear interpolation between the four table entries around the point, with weights u along the slew index and v along the load index.
 
@@ -164,23 +199,25 @@ The nominal capacitance is now that of the operating point, which signoff simula
 
 ## CI wall time
 
-.ci/run on clean clones with an empty HOME and shared/ beside them: 59c678d, 2517a4d and 94281d8 on all eight cores of the machine, and 723db73 restricted with taskset to two of them, each with nothing else running. 723db73 differs from 59c678d in documents and in the CPU seconds that .ci/run now prints after each step, and 2517a4d and 94281d8 from 723db73 in documents, a study script and a Makefile comment, so all four build and judge the same library. Each make target prints its start time, so the steps of make are read from the log. The earlier columns are kept for comparison.
+.ci/run on clean clones with an empty HOME and shared/ beside them: 4cf5af8, 59c678d, 2517a4d and 94281d8 on all eight cores of the machine, and 723db73 restricted with taskset to two of them, each with nothing else running. 4cf5af8 builds and judges the fifteen drawn cells, the others the nine of the earlier library. 723db73 differs from 59c678d in documents and in the CPU seconds that .ci/run now prints after each step, and 2517a4d and 94281d8 from 723db73 in documents, a study script and a Makefile comment, so all four build and judge the same library. Each make target prints its start time, so the steps of make are read from the log. The earlier columns are kept for comparison.
 
-| step | 59c678d, eight cores (s) | 2517a4d, eight cores (s) | 94281d8, eight cores (s) | 723db73, two cores (s) | 3ba5a59, eight cores (s) | e527edc, two cores (s) |
-|---|---|---|---|---|---|---|
-| test (`make test`, with its install) | 43 | 36 | 49 | 38 | 34 | 33 |
-| make: install | 3 | 2 | 4 | 2 | 3 (pip step of .ci/run) | 3 (pip step of .ci/run) |
-| make: GDS, LEF and diffusion check | 5 | 2 | 2 | 2 | 2 | 2 |
-| make: characterisation | 345 | 398 | 474 | 1,397 | 324 | 1,542 |
-| make: Verilog and bench decks | 1 | 1 | 2 | 1 | 1 | 1 |
-| make: flow of hv_demo, tap check and bench | 89 | 111 | 131 | 114 | 82 | 130 |
-| make: `signoff run` | 477 | 577 | 647 | 1,566 | 462 | 2,563 |
-| make, whole | 917 | 1,091 | 1,260 | 3,082 | 871 | 4,238 |
-| cost table | 1 | 1 | 1 | 1 | 1 | 1 |
-| whole of .ci/run | 961 | 1,127 | 1,309 | 3,121 | 909 | 4,275 |
-| CPU of the whole run, user and system | 5,648 | 6,600 | 7,377 | 5,819 | | |
+| step | 4cf5af8, eight cores (s) | 59c678d, eight cores (s) | 2517a4d, eight cores (s) | 94281d8, eight cores (s) | 723db73, two cores (s) | 3ba5a59, eight cores (s) | e527edc, two cores (s) |
+|---|---|---|---|---|---|---|---|
+| test (`make test`, with its install) | 34 | 43 | 36 | 49 | 38 | 34 | 33 |
+| make: install | 3 | 3 | 2 | 4 | 2 | 3 (pip step of .ci/run) | 3 (pip step of .ci/run) |
+| make: GDS, LEF and diffusion check | 2 | 5 | 2 | 2 | 2 | 2 | 2 |
+| make: characterisation | 895 | 345 | 398 | 474 | 1,397 | 324 | 1,542 |
+| make: Verilog, kit comparison and bench decks | 2 | 1 | 1 | 2 | 1 | 1 | 1 |
+| make: flow of hv_demo, tap check and bench | 132 | 89 | 111 | 131 | 114 | 82 | 130 |
+| make: `signoff run` | 728 | 477 | 577 | 647 | 1,566 | 462 | 2,563 |
+| make, whole | 1,762 | 917 | 1,091 | 1,260 | 3,082 | 871 | 4,238 |
+| cost table | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| whole of .ci/run | 1,797 | 961 | 1,127 | 1,309 | 3,121 | 909 | 4,275 |
+| CPU of the whole run, user and system | 11,187 | 5,648 | 6,600 | 7,377 | 5,819 | | |
 
 Two cores took 52.0 minutes for the nine drawn cells, within the 60 minutes, where e527edc took 71.3 and a384687 64. The difference is the share bench: its pieces hold 1,085 pairs of hvd_and8_nora from classes instead of the stated list, and no run of it holds a core for 950 CPU s. The two-core run printed 48 CPU s for `make test` and 5,770 for make. Its characterisation kept 1.95 cores busy and `signoff run` about 1.8 to 1.9, on the check CPU of the table below.
+
+The run of 4cf5af8, with the six static cells, took 30.0 minutes on eight cores, 14.0 more than 59c678d. Characterisation took 550 s more (6,825 CPU s against 2,597, of which hvs_addcell took 4,024), `signoff run` 251 s more, with abutment at 205 s for 465 junctions, and the flow 43 s more for the larger hv_demo. No two-core run was made of this library.
 
 On eight cores the run of 59c678d took 16.0 minutes. Characterisation kept 7.5 cores busy, and `signoff run` about 6.2. The spec check took 305 s of the step's 477, and 283 s alone. The runs of 2517a4d and 94281d8, with the same library and nothing else running, took 18.8 and 21.8 minutes. Their characterisers took 3,027 and 3,415 CPU s, 17 and 31 % more than that of 59c678d, their share runs 655 to 698 and 733 to 777 CPU s per corner, and their spec checks 372 s and 418 s. The same work took a third more CPU within three hours on this machine, and the projection below is scaled by each run.
 
@@ -188,18 +225,24 @@ On eight cores the run of 59c678d took 16.0 minutes. Characterisation kept 7.5 c
 
 The cost tables of both runs, as `python3 -m heavyoxide.cost` printed them at the end of CI. The characteriser's figures are the CPU seconds of its ngspice processes, user and system, summed over the three corners.
 
-| cell | 59c678d, eight cores: CPU s | 723db73, two cores: CPU s |
-|---|---|---|
-| hvd_pch | 75.4 | 79.3 |
-| hvd_carry | 914.1 | 967.7 |
-| hvd_sum | 616.3 | 623.4 |
-| hvd_and4_domino | 125.0 | 128.2 |
-| hvd_and8_nora | 811.1 | 851.1 |
-| hvd_cvalid | 22.2 | 29.8 |
-| hvd_celem_a | 33.2 | 43.4 |
-| all | 2,597.4 | 2,723.1 |
+| cell | 4cf5af8, eight cores: CPU s | 59c678d, eight cores: CPU s | 723db73, two cores: CPU s |
+|---|---|---|---|
+| hvd_pch | 71.1 | 75.4 | 79.3 |
+| hvd_carry | 812.2 | 914.1 | 967.7 |
+| hvd_sum | 619.5 | 616.3 | 623.4 |
+| hvd_and4_domino | 131.9 | 125.0 | 128.2 |
+| hvd_and8_nora | 923.0 | 811.1 | 851.1 |
+| hvd_cvalid | 31.1 | 22.2 | 29.8 |
+| hvd_celem_a | 42.6 | 33.2 | 43.4 |
+| hv_inv_x1 | 6.5 | | |
+| hv_buf_x4 | 29.3 | | |
+| hv_nand2_x1 | 22.0 | | |
+| hv_nand4_x1 | 88.9 | | |
+| hv_nor2_x1 | 21.9 | | |
+| hvs_addcell | 4,024.3 | | |
+| all | 6,824.6 | 2,597.4 | 2,723.1 |
 
-Of the 2,723 CPU s on two cores, delay tables took 1,232, constraint searches 1,086, capacitance 397 and leakage 8. The same characteriser took 2,992 CPU s in the two-core run of e527edc, so these figures move by several % from run to run.
+hvs_addcell takes 59 % of the characteriser in 4cf5af8, almost all in its delay tables (3,745 CPU s). Its 208 arcs hold every state of the four other inputs (Characterisation), and each is probed at five points before the slowest states get their tables. A first pass with the inputs outside each output's function held low took 2,174 CPU s in a run before the commit, and failed signoff's arcs check by 5.2 and 5.7 % (section Liberty against signoff's ngspice runs). The five gates together take 169 CPU s. Of the 2,723 CPU s on two cores of 723db73, delay tables took 1,232, constraint searches 1,086, capacitance 397 and leakage 8. The same characteriser took 2,992 CPU s in the two-core run of e527edc, so these figures move by several % from run to run.
 
 The keeper and share runs, each the whole run of a bench at one corner: the CPU of its ngspice processes, summed over their threads, and its wall time. The bench command runs half the cores' worth of pieces at a time, one on two cores.
 
@@ -324,5 +367,7 @@ Each row's minutes on eight cores are its CPU at the rate of the step it joins. 
 Eight cores: the plan comes to 46.1, 54.5 and 62.0 minutes scaled by the runs of 59c678d, 2517a4d and 94281d8, 1.1 to 17.0 minutes past the target of 45, and 2.0 past the 60 minutes of the specification on the slowest. The spread of this machine between runs of the same library, up to 31 % in CPU, is larger than the room that the target leaves, so the target is not met on the slower runs whatever the plan's items cost. Of the items, the one that overruns on the faster run is the project's KLayout step: the extraction and the ss run of the klayout-pex vectors, one after the other before `signoff run`, take 3.6 minutes of wall time for 450 CPU s. Run beside signoff's checks, the plan comes to 43.7, 51.7 and 58.9 minutes. The largest items are the adder32 bench (7.1 minutes), the logic of adder32_dyn (5.2) and the characterisation of the six static cells (3.5). The plan's own figure was about 14,500 CPU s and 40 minutes. It left out the logic of the blocks, which the work orders of the tiles and the macro ask for at tt and ss and signoff runs at every corner: 3,000 CPU s with the project's own vectors. The logic run of adder32_dyn at ss is one ngspice process of about 900 CPU s, three times the plan's cap on a bench run, which signoff does not split; it is shorter than the rest of `signoff run` on eight cores.
 
 Two more risks are larger than the margin. The figures rest on 1.1 ms per device and ns; at the 1.5 ms of the dearest share pieces, the plan takes 55.3 minutes by 59c678d, 10.3 past the target, of which the adder32 bench takes 10.1, 65.6 by 2517a4d and 74.4 by 94281d8. The time step of the tile and macro benches is not set yet (shared design review, finding 21), and a smaller step costs more. And two of signoff's checks on the blocks are not measured, because no block exists yet: how many steps its logic check draws for a block of 36 or 130 inputs (555 for hvd_and8_nora, 16 inputs, which for the blocks would take 227 minutes on eight cores), and what its arcs check simulates for a block Liberty (at one 30 ns transient per arc, 77.5 minutes if the block Liberty joins the corners' libraries). The tile and macro work orders must give the blocks the project's own logic vectors, and the macro-table work order must decide whether the block Liberty joins the corners' libraries, with the cost measured on tile8_dyn first.
+
+Measured since, in the CI run of 4cf5af8: the six static cells took 4,193 CPU s of characterisation against the 1,581 projected above, because hvs_addcell holds 38 devices rather than 44 but 208 arcs, each with every state of its other inputs, where the projection scaled hvd_cvalid's arc groups. The earlier seven cells took 2,632 CPU s in that run, 1.3 % more than in 59c678d, so the run was at about that run's speed. With the measured figure in place of the projected one (study/ci_projection.py with STATIC_CHAR_THEN at 4,193, not committed), the plan comes to 18,129 CPU s and 51.9 minutes on eight cores by 59c678d, 61.1 by 2517a4d and 69.9 by 94281d8, and 164.0 minutes on two cores. The table above keeps the projection as it was made. Probing each state of hvs_addcell at the middle of the table first, and at five points only where it comes within a few % of the slowest, would save most of its probes; it was not tried, since it would choose the side states of every cell afresh.
 
 Two cores: the plan takes 141.7 minutes, past the specification's 60 and past the 120 at which the CI runner stops a run, as the plan expects (shared design review, finding 20). The nine drawn cells alone took 52.0 minutes. The two-core time is a listed miss on signoff/pending as heavyoxide:budget:ci, with both measured times and this projection.
