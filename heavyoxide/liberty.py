@@ -248,11 +248,11 @@ def segment(index, x):
     """(position, weight of the next entry) of x in a rising index; an entry of the index itself weighs 0."""
     if x in index:
         return index.index(x), 0.0
+    if len(index) == 1:
+        return 0, 0.0
     i = 0
     while i < len(index) - 2 and x > index[i + 1]:
         i += 1
-    if len(index) == 1:
-        return 0, 0.0
     return i, (x - index[i]) / (index[i + 1] - index[i])
 
 
